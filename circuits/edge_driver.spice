@@ -1,0 +1,54 @@
+* Switching-node driver, top level
+.include power_stage.spice
+.include vin_bias.spice
+.include hs_core.spice
+.include ls_segments.spice
+.include tie_switches.spice
+.include dead_time.spice
+.include sense_divider.spice
+.include node_comparator.spice
+
+.subckt edge_driver PVIN AVIN SW PGND GND VDD IREF
++ PRE_ON0 PRE_ON1 PRE_ON2 PRE_ON3 PRE_ON4 NORM_ON0 NORM_ON1 NORM_ON2 NORM_ON3 NORM_ON4
++ PRE_OFF0 PRE_OFF1 PRE_OFF2 PRE_OFF3 PRE_OFF4 NORM_OFF0 NORM_OFF1 NORM_OFF2 NORM_OFF3 NORM_OFF4
++ PRE_DUMP HS_TIE_ON HS_PRE_ARM HS_NORM_ARM HS_TIE_OFF LS_TIE_ON LS_SLOW_ON LS_SLOW_OFF LS_HOLD MID_FAST
++ SW_NEG ABOVE_MID ABOVE_TOP GL_BELOW GL_ABOVE GH_HIGH
+
+* Power switches
+xpower PVIN SW GH GL PGND power_stage
+
+* Bias
+xbias AVIN VDD GND IREF ihs ils nbias vin_bias
+
+* High-side drive
+xcore GH AVIN VDD GND ihs nbias
++ PRE_ON0 PRE_ON1 PRE_ON2 PRE_ON3 PRE_ON4 NORM_ON0 NORM_ON1 NORM_ON2 NORM_ON3 NORM_ON4
++ PRE_OFF0 PRE_OFF1 PRE_OFF2 PRE_OFF3 PRE_OFF4 NORM_OFF0 NORM_OFF1 NORM_OFF2 NORM_OFF3 NORM_OFF4
++ PRE_DUMP HS_PRE_ARM HS_NORM_ARM hs_core
+
+* Ties and their level shifters
+xshift_tie_off tie_off_n gh_pullup_g gh_pullup_gb AVIN VDD GND level_shifter
+xshift_ls_tie LS_TIE_ON ls_tie_h ls_tie_g AVIN VDD GND level_shifter
+xshift_ls_slow LS_SLOW_ON ls_slow_h ls_slow_on_g AVIN VDD GND level_shifter
+xties GH GL PVIN AVIN VDD GND PGND HS_TIE_ON HS_TIE_OFF tie_off_n gh_pullup_g ls_tie_g LS_HOLD tie_switches
+
+* Low-side drive
+xlow GL AVIN VDD GND ils nbias LS_SLOW_OFF ls_slow_on_g ls_segments
+
+* Gate and node sensing
+xdead GH GL AVIN VDD GND GL_BELOW GL_ABOVE GH_HIGH dead_time
+xdiv SW AVIN VDD GND MID_FAST swdiv ref_mid ref_top ref_neg sense_divider
+xcneg ref_neg swdiv SW_NEG VDD GND nbias node_comparator
+xcmid swdiv ref_mid ABOVE_MID VDD GND nbias node_comparator
+xctop swdiv ref_top ABOVE_TOP VDD GND nbias node_comparator
+
+* Wire estimates
+* GH and GL run the length of the switch arrays.
+cw_gh GH GND 0.5p
+cw_gl GL GND 0.3p
+cw_sw SW GND 1p
+cw_nbias nbias GND 50f
+cw_ihs ihs GND 50f
+cw_ils ils GND 50f
+cw_swdiv swdiv GND 20f
+.ends edge_driver

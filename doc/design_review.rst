@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan of the driver was reviewed before any circuit work by reviewers who had only the
+requirements and the plan. They worked concrete cases through it by hand and with the kit's model
+cards, and reported only faults they could show. The plan was fixed before design started. A second
+set of cases came later from reading the plan again; those are the D rows.
+
+Severity is "breaks" where a specification row fails as planned, and "risk" where the case shows a
+field failure or a thin margin that no row would catch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 28 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Slow mode at 3.0 V and 400 mA with pre-charge and normal-charge both fully on at lift-off.
+       The node leaves the diode level at twice the erf peak slope with a sharp corner, and the
+       10 to 90% time comes out near 3 ns.
+     - breaks edge, shape and spectrum rows
+     - The gate current is shaped like a bell. A plateau replica throttles the pre-charge away before
+       lift-off, the normal-charge starts small and ramps through slewed cascodes, and the segments
+       hand over with RC slews.
+     - ``stage_slow`` and ``stage_fast`` at tt
+   * - R2
+     - The gate-drain capacitance was taken from the NMOS overlap figure. The PMOS card gives
+       about 0.2 fF/um, so every slope ran 20 to 25% fast.
+     - risk to edge rows
+     - Segment units sized from the PMOS card (0.04 mA/V times VIN a unit).
+     - ``stage_slow`` edge rows
+   * - R3
+     - The spectral budget was set for a 6 ns edge. At 7.8 ns the fixed diode steps and ringing
+       take a larger share.
+     - breaks ``spectrum_slow``
+     - Budget at 7.8 ns, every hand-over slewed with a time constant of 2 ns or more.
+     - ``spectrum_slow`` at ss_hot, 3.0 V
+   * - R4
+     - Falling edge at ss_cold. Comparator, logic, buffer and level shifter add up to 2.65 ns
+       before the pre-discharge drops, against 1.5 ns of a 3 ns edge.
+     - breaks ``edge_fast_fall``
+     - The drop-out steers the pre-discharge into a dump switch driven from VDD, so no level
+       shifter sits in the path. One mid tap for each mode.
+     - ``edge_fast_fall`` at ss_cold and ff_cold
+   * - R5
+     - ss_hot, 3.0 V, 400 mA. The on level sits near 2.75 V and ``above_top`` at 90% may never
+       trip, so the sequence hangs in phase 2 and ignores PWM low.
+     - breaks function rows
+     - ``above_top`` near 80%. Every waiting phase has a CLK-count timeout and PWM low leaves
+       phases 1 to 3.
+     - ``function_slow`` at ss_hot; the directed sequencer test with ``above_top`` stuck low
+   * - R6
+     - Tie-down at 10% of VIN lifts GH while the node is still 1 V above the diode level, so the
+       inductor slews the rest of the edge at tens of V/ns.
+     - breaks ``spectrum_slow``
+     - The tie-down waits for ``sw_neg``. The discharge current tapers before the diode takes over.
+     - ``spectrum_slow`` and ``shape_slow_fall`` at every corner
+   * - R7
+     - A fast approach of GL to Vth + 0.1 V drops the node 0.4 V in 1 ns at 400 mA.
+     - breaks ``spectrum_slow``
+     - The fast approach stops at a replica clamp where the low side still carries the largest
+       valley current. The slow segment runs until the diode conducts.
+     - ``spectrum_slow`` at 200 and 400 mA
+   * - R8
+     - A reset pulse during tie-up releases into idle low and turns the low side on with GH still
+       low, about 9 A of shoot-through.
+     - breaks function
+     - Reset leaves into tie-down. The low side engages only through ``gh_high``.
+     - the directed sequencer test; ``powerup``
+   * - R9
+     - VIN up before VDD leaves every level shifter in its off state and GH floats near 0.84 PVIN.
+     - risk
+     - The tie-down level shifter powers up with the tie on. Bleeders hold GH to PVIN and GL to PGND.
+     - ``startup_hold_off``, printed for each supply order
+   * - R10
+     - A 5.5 us power-up run at a 10 ps step takes about 16 minutes, and CI runs over its aim.
+     - risk to CI time
+     - Power-up ramps in 1 us at a coarser step. A stage run covers one period.
+     - the CI time in README
+   * - R11
+     - At ss_cold and 3.0 V the low side off to lift-off takes 12 ns against 10 ns budgeted at 5.0 V.
+     - risk to timing
+     - Timing budgeted at 3.0 V with 15 ns to lift-off and 45 ns a sequence.
+     - ``function_slow`` at ss_cold, 3.0 V, 400 mA
+   * - R12
+     - Reference branches of one unit each from AVIN draw about 4 mW at 5.0 V.
+     - risk to power rows
+     - Reference branches at 1/8 of a unit or less.
+     - ``power_slow``, ``power_fast``

@@ -1,0 +1,92 @@
+* Stage testbench body: supplies, filter, load, sequencer and the driver
+
+* Defaults for a run by hand; signoff sets the corner's own after these
+.param vin=4.0 iload=0.3 vdd=1.8 tlogic_ns=0.4
+
+* Timing and filter
+.param period=250n tstart=60.09n clock=3.90625n
+.param lout=1u rlout=1.26 cout=10u vout=1.2
+
+* Ron, duty and start current
+* The bench computes these from a probe at the corner in its own operating point, because a
+* reset between runs would restart the co-simulated sequencer. ron_node holds the high-side
+* resistance, duty_node the duty, istart_node the inductor current at t = 0: its valley current
+* plus what it loses before the first PWM edge.
+bron ron_node 0 v = 0.1/abs(i(vron_probe))/120
+rron ron_node 0 1k
+bduty duty_node 0 v = ({vout} + {iload}*({rlout} + v(ron_node)))/{vin}
+rduty duty_node 0 1k
+bistart istart_node 0 v = {iload} - 0.5*({vin} - {vout} - {iload}*({rlout} + v(ron_node)))*v(duty_node)*{period}/{lout}
++ + ({vout} + {iload}*{rlout})*{tstart}/{lout}
+ristart istart_node 0 1k
+
+* Input supply, 0.1 nH and 10 mohm to 10 nF at the pins
+vsupply vin_source 0 {vin}
+lsupply vin_source vin_a 0.1n
+rsupply vin_a vin_pin 10m
+cbypass vin_pin vin_esr 10n
+rbypass vin_esr 0 20m
+vpvin vin_pin pvin 0
+vavin vin_pin avin 0
+
+* Logic supply and reference current
+vlogic vdd_source 0 {vdd}
+llogic vdd_source vdd_a 0.1n
+rlogic vdd_a vdd_pin 50m
+clogic vdd_pin 0 1n
+vvdd vdd_pin vdd 0
+iiref vdd iref 10u
+riref vdd iref 10meg
+ciref vdd iref 0.2p
+
+* Clock, PWM, mode and reset, 100 ps edges
+vclk clk 0 pulse(0 {vdd} {clock/2} 100p 100p {clock/2 - 100p} {clock})
+bpwm pwm 0 v = {vdd}*min(1, max(0, (time - {tstart})/100p))*min(1, max(0, ({tstart} + v(duty_node)*{period} - time)/100p))
+vfast fast 0 {fast*vdd}
+vrst rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
+
+* Sequencer and driver
+.include sequencer.spice
+.include ../circuits/edge_driver.spice
+xseq vdd 0 clk rst_n pwm fast sw_neg above_mid above_top gl_below gl_above gh_high
++ pre_on0 pre_on1 pre_on2 pre_on3 pre_on4 norm_on0 norm_on1 norm_on2 norm_on3 norm_on4
++ pre_off0 pre_off1 pre_off2 pre_off3 pre_off4 norm_off0 norm_off1 norm_off2 norm_off3 norm_off4
++ pre_dump hs_tie_on hs_pre_arm hs_norm_arm hs_tie_off ls_tie_on ls_slow_on ls_slow_off ls_hold mid_fast
++ sequencer
+xdut pvin avin sw pgnd 0 vdd iref
++ pre_on0 pre_on1 pre_on2 pre_on3 pre_on4 norm_on0 norm_on1 norm_on2 norm_on3 norm_on4
++ pre_off0 pre_off1 pre_off2 pre_off3 pre_off4 norm_off0 norm_off1 norm_off2 norm_off3 norm_off4
++ pre_dump hs_tie_on hs_pre_arm hs_norm_arm hs_tie_off ls_tie_on ls_slow_on ls_slow_off ls_hold mid_fast
++ sw_neg above_mid above_top gl_below gl_above gh_high
++ edge_driver
+vpgnd pgnd 0 0
+
+* Filter and load
+* The kick sets the inductor current in the operating point and fades within 20 ps.
+bkick lx sw v = (v(vout) + v(istart_node)*{rlout} - v(sw))*max(0, 1 - time/20p)
+lfilter lx lr {lout}
+rfilter lr vout {rlout}
+cfilter vout_c 0 {cout}
+rfilter_esr vout vout_c 5m
+rload vout 0 {vout/iload}
+.ic v(vout)={vout} v(vout_c)={vout}
+
+* Ron probe: one unit of the high side, fully on, 0.1 V across
+xron_probe ron_drain 0 vin_source vin_source sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=14.5 pd=62.9 ps=62.9
+vron_probe ron_drain 0 {vin - 0.1}
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+* One analysis only: the co-simulated sequencer cannot be loaded twice in a run.
+save v(sw) i(vpvin) i(vpgnd) v(xdut.gl) v(xdut.gh) v(pwm) v(avin) i(vavin) v(vdd) i(vvdd)
++ v(ron_node) v(duty_node) v(istart_node) i(lfilter)
+tran 10p 305n 0 10p
+let ron_ohm = v(ron_node)[0]
+let duty = v(duty_node)[0]
+let inductor_start_error_ma = 1000*(i(lfilter)[0] - v(istart_node)[0])
+print ron_ohm duty inductor_start_error_ma
+wrdata node.txt v(sw) i(vpvin) i(vpgnd) v(xdut.gl) v(pwm) v(avin) i(vavin) v(vdd) i(vvdd)
+wrdata gate.txt v(sw) v(xdut.gh) v(xdut.gl)
+.endc

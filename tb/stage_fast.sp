@@ -1,0 +1,4 @@
+Fast-mode stage, one steady-state period at 4 MHz
+.param fast=1
+.include stage.inc
+.end

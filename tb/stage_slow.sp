@@ -1,0 +1,4 @@
+Slow-mode stage, one steady-state period at 4 MHz
+.param fast=0
+.include stage.inc
+.end

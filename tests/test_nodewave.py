@@ -1,0 +1,144 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import nodewave
+from tests.cases import signals
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def figures(tmp_path, mode="slow", iload=0.3, vin=4.0, **options):
+    path = tmp_path / "node.txt"
+    signals.write(path, signals.node_period(vin=vin, **options))
+    wave = nodewave.one_period(nodewave.wave_from_file(path, nodewave.COLUMNS), 50e-9)
+    return nodewave.measure(wave, vin, iload, mode)
+
+
+def test_erf_edge_has_no_shape_error_and_a_wide_margin(tmp_path):
+    found, reasons = figures(tmp_path, rise_ns=8.0, fall_ns=8.0)
+    assert found["rise_ns"] == pytest.approx(8.0, abs=0.02)
+    assert found["fall_ns"] == pytest.approx(8.0, abs=0.02)
+    assert found["shape_rise_pct"] < 0.05
+    assert found["shape_fall_pct"] < 0.05
+    assert found["margin_db"] > 40
+    assert found["edge_faults"] == 0, reasons
+
+
+def test_trapezoid_touches_its_own_envelope(tmp_path):
+    found, _ = figures(tmp_path, kind="trapezoid")
+    assert abs(found["margin_db"]) <= 1.5
+    assert found["shape_rise_pct"] > 1.5
+
+
+def test_half_amplitude_trapezoid_gains_six_db(tmp_path):
+    full, _ = figures(tmp_path, kind="trapezoid")
+    half, _ = figures(tmp_path, kind="trapezoid", amplitude=2.0)
+    assert half["margin_db"] - full["margin_db"] == pytest.approx(6.02, abs=0.1)
+
+
+@pytest.mark.parametrize("rise, fall", [(5.0, 7.0), (7.0, 5.0)])
+def test_each_edge_keeps_its_own_time(tmp_path, rise, fall):
+    found, _ = figures(tmp_path, rise_ns=rise, fall_ns=fall)
+    assert found["rise_ns"] == pytest.approx(rise, abs=0.02)
+    assert found["fall_ns"] == pytest.approx(fall, abs=0.02)
+
+
+def test_edge_times_follow_the_diode_level(tmp_path):
+    found, _ = figures(tmp_path, low=-0.7, rise_ns=6.0, fall_ns=6.0)
+    assert found["rise_ns"] == pytest.approx(6.0, abs=0.02)
+    assert found["diode_level_v"] == pytest.approx(-0.7, abs=1e-3)
+
+
+def overlap_wave(high_side, low_side):
+    time = np.linspace(0, 250e-9, 2501)
+    wave = nodewave.Wave(time, {"i_hs": np.zeros_like(time), "i_ls": np.zeros_like(time)}, 250e-9)
+    pulse = (time >= 100e-9) & (time < 110e-9)
+    wave.columns["i_hs"][pulse] = high_side
+    later = (time >= 105e-9) & (time < 120e-9)
+    wave.columns["i_ls"][later] = low_side
+    return wave
+
+
+@pytest.mark.parametrize("high_side, low_side", [(1.0, 0.5), (0.5, 1.0)])
+def test_shoot_through_takes_the_smaller_current_where_both_conduct(high_side, low_side):
+    # 0.5 A for 5 ns against 0.2 A for 250 ns is 5%.
+    assert nodewave.shoot_through(overlap_wave(high_side, low_side), 0.2) == pytest.approx(5.0, rel=0.02)
+
+
+def test_reverse_current_is_no_shoot_through():
+    assert nodewave.shoot_through(overlap_wave(-1.0, 0.5), 0.2) == 0
+
+
+def test_missing_fall_is_an_edge_fault(tmp_path):
+    columns = signals.node_period()
+    late = columns["time"] > 160e-9
+    columns["v(sw)"] = np.where(late & (columns["v(sw)"] > 2.0), 4.0, columns["v(sw)"])
+    columns["v(sw)"][late] = 4.0
+    path = tmp_path / "node.txt"
+    signals.write(path, columns)
+    wave = nodewave.one_period(nodewave.wave_from_file(path, nodewave.COLUMNS), 50e-9)
+    faults, reasons = nodewave.edge_faults(wave, 4.0, 0.0, 4.0)
+    assert faults == 1 and reasons
+
+
+def test_idle_low_side_is_an_edge_fault(tmp_path):
+    columns = signals.node_period(low=-0.7)
+    columns["v(gl)"] = np.zeros_like(columns["time"])
+    path = tmp_path / "node.txt"
+    signals.write(path, columns)
+    wave = nodewave.one_period(nodewave.wave_from_file(path, nodewave.COLUMNS), 50e-9)
+    faults, reasons = nodewave.edge_faults(wave, 4.0, -0.7, 4.0)
+    assert faults == 1
+    assert any("low-side gate" in reason for reason in reasons)
+
+
+def run_cli(*arguments):
+    return subprocess.run([sys.executable, "-m", "measure.nodewave", *arguments], cwd=ROOT, capture_output=True, text=True)
+
+
+def test_command_prints_figures(tmp_path):
+    path = tmp_path / "node.txt"
+    signals.write(path, signals.node_period())
+    done = run_cli(str(path), "--mode", "slow", "--vin", "4.0", "--iload", "0.3")
+    assert done.returncode == 0, done.stderr
+    assert "rise_ns = 6" in done.stdout and "margin_db = " in done.stdout
+
+
+@pytest.mark.parametrize("name", ["does_not_exist.txt", "empty_node.txt", "garbled_node.txt"])
+def test_bad_input_fails_with_a_message(name):
+    done = run_cli(str(CASES / name), "--mode", "slow", "--vin", "4.0", "--iload", "0.3")
+    assert done.returncode != 0
+    assert "nodewave:" in done.stderr
+
+
+def two_periods(broken_second):
+    first = signals.node_period(low=-0.05, start=50e-9)
+    second = signals.node_period(low=-0.05, start=50e-9)
+    if broken_second:
+        second["v(sw)"] = np.full_like(second["v(sw)"], -0.05)
+    span = first["time"][-1] + (first["time"][1] - first["time"][0])
+    joined = {name: np.concatenate([first[name], second[name]]) for name in first}
+    joined["time"] = np.concatenate([first["time"], second["time"] + span])
+    return joined, span
+
+
+@pytest.mark.parametrize("broken, expected", [(False, 0), (True, 1)])
+def test_powerup_counts_faulty_periods(tmp_path, broken, expected):
+    columns, span = two_periods(broken)
+    path = tmp_path / "powerup.txt"
+    signals.write(path, columns)
+    done = subprocess.run([sys.executable, "-m", "measure.powerup", str(path), "--vin", "4.0", "--starts", "50e-9", str(span + 50e-9)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert f"edge_faults = {expected}" in done.stdout
+
+
+def test_powerup_fails_without_its_file():
+    done = subprocess.run([sys.executable, "-m", "measure.powerup", str(CASES / "does_not_exist.txt"), "--vin", "4.0", "--starts", "50e-9"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0 and "powerup:" in done.stderr
