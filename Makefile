@@ -19,9 +19,12 @@ $(BUILD)/rtl/sequencer_cosim.vvp: rtl/edge_sequencer.sv tb/cosim/sequencer_cosim
 	iverilog -g2012 -o $@ $^
 
 # Stage at typical in both modes, with plots
+DEMO_RUNS := build/signoff/driver.sim.stage_slow+stage_fast/spec
+
 demo: all
-	signoff sim signoff/driver.toml stage_slow stage_fast --corner tt --at vin=4.0,iload=0.3
-	$(PYTHON) -m measure.plots build/signoff/driver.sim.stage_slow+stage_fast build
+	signoff sim signoff/driver.toml stage_slow stage_fast --corner tt --at vin=4.0 --at iload=0.3 --samples 0 | grep -v "^row"
+	$(PYTHON) -m measure.plots $(DEMO_RUNS)/stage_slow/tt_iload_0.3_vin_4.0 build/demo_slow.png --title "stage_slow, schematic, tt, 4.0 V, 300 mA (make demo)"
+	$(PYTHON) -m measure.plots $(DEMO_RUNS)/stage_fast/tt_iload_0.3_vin_4.0 build/demo_fast.png --title "stage_fast, schematic, tt, 4.0 V, 300 mA (make demo)"
 
 test: all
 	$(PYTHON) -m pytest -q tests

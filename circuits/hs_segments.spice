@@ -22,7 +22,7 @@ XMNC2 GH ngn2 nn2 GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=4 ad=5.8 as=5.8 
 XMNC3 GH ngn3 nn3 GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=8 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XMNC4 GH ngn4 nn4 GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=16 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
-* Normal-charge slew, tau about 2.5 ns on every bit
+* Normal-charge slew, tau about 2.8 ns on every bit with the kit buffer's 1 kohm
 * The MIM shrinks as the cascode gate grows so that each bit ramps alike.
 XRN0 NORM_ON0 ngn0 GND sky130_fd_pr__res_high_po w=1 l=3
 XRN1 NORM_ON1 ngn1 GND sky130_fd_pr__res_high_po w=1 l=3
@@ -47,7 +47,7 @@ XMPC2 thr ngp2 np2 GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=16 ad=5.8 as=5.
 XMPC3 thr ngp3 np3 GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=32 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XMPC4 thr ngp4 np4 GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=64 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
-* Pre-charge slew, tau about 1.5 ns
+* Pre-charge slew, tau about 2 ns with the kit buffer
 XRP0 PRE_ON0 ngp0 GND sky130_fd_pr__res_high_po w=1 l=1
 XRP1 PRE_ON1 ngp1 GND sky130_fd_pr__res_high_po w=1 l=1
 XRP2 PRE_ON2 ngp2 GND sky130_fd_pr__res_high_po w=1 l=1
@@ -65,20 +65,22 @@ XMTHL thr tgl GH AVIN sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=29 as=29
 cw_thr thr GND 50f
 
 * Plateau replicas
-* Each is 1/6000 of the power PMOS. rep_low sits where it would carry 0.1 A, under the lightest
-* valley current, so the pre-charge stops before any lift-off. rep_high sits at 0.6 A, over the
-* largest peak current, so the pre-discharge stops before the node can start to fall.
+* rep_low is 1/600 of the power PMOS at 5 uA, just above threshold, because with 5 V across it the
+* switch already carries a light valley current at 1.0 V of gate drive. The pre-charge therefore
+* stops before any lift-off. rep_high is 1/6000 at 100 uA, that is 0.6 A, over the largest peak
+* current, so the pre-discharge stops before the node can start to fall. The 3.2 pF on tgl and tgh
+* keep GH from kicking the throttle gates through their Cgs.
 XMRA rbias NBIAS GND GND sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XMR3 rbias rbias AVIN AVIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMR1 rep_low rep_low AVIN AVIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMR2 tgl tgl rep_low AVIN sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMR1 rep_low rep_low AVIN AVIN sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMR2 tgl tgl rep_low AVIN sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=29 as=29 pd=220 ps=220
 XMRB tgl NBIAS GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR6 rep_high rep_high AVIN AVIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMRC rep_high NBIAS GND GND sky130_fd_pr__nfet_01v8 w=22 l=1 ad=6.4 as=6.4 pd=44.6 ps=44.6
 XMR4 tgh rbias AVIN AVIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XMR5 tgh tgh rep_high GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XCR1 tgl GND sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCR2 tgh GND sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCR1 tgl GND sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCR2 tgh GND sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 cw_rep_low rep_low GND 20f
 cw_rep_high rep_high GND 20f
 

@@ -3,7 +3,7 @@
 
 * Tie-up, GH to ground, tau about 2 ns
 * W 200 holds GH near 0 V against the low-side edges once the edge has landed.
-XRTU HS_TIE_ON tug GND sky130_fd_pr__res_high_po w=1 l=5.5
+XRTU HS_TIE_ON tug GND sky130_fd_pr__res_high_po w=1 l=3
 XCTU tug GND sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XMTU GH tug GND GND sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=29 as=29 pd=220 ps=220
 

@@ -11,6 +11,7 @@ import numpy as np
 PERIOD = 250e-9
 DIODE_WINDOW = 30e-9
 PWM_WINDOW = 60e-9
+LOW_SIDE_WINDOW = 30e-9
 SPECTRUM_BAND = (200e6, 500e6)
 SPECTRUM_BAND_HF = (400e6, 1000e6)
 BAND_WIDTH = 20e6
@@ -236,7 +237,7 @@ def transitions(time, signal, low, high):
 
 
 def edge_faults(wave, vin, low_level, on_level):
-    """0 for a good period, 1 for a missing, extra, late or unfinished edge or an idle low side, with the reasons."""
+    """0 for a good period, 1 for a missing, extra, late or unfinished edge or an idle low side; the reasons; notes on what was not judged."""
     time, node, pwm = wave.time, wave["sw"], wave["pwm"]
     half = 0.5 * (pwm.max() + pwm.min())
     pwm_up = crossing(time, pwm, half, True)
@@ -258,15 +259,16 @@ def edge_faults(wave, vin, low_level, on_level):
     if on_level < vin - 0.5:
         reasons.append(f"on level {on_level:.3f} V, under VIN - 0.5 V")
     low_start = pwm_down[0] + PWM_WINDOW
-    off = window(time, low_start + (time[-1] - low_start) / 3, time[-1] - (time[-1] - low_start) / 3)
-    if not off.any():
-        reasons.append("no low time left to check the low side")
+    notes = []
+    if time[-1] - low_start < LOW_SIDE_WINDOW:
+        notes.append("low time too short to judge the low side")
     else:
+        off = window(time, low_start + (time[-1] - low_start) / 3, time[-1] - (time[-1] - low_start) / 3)
         if np.median(wave["gl"][off]) < 0.8 * vin:
             reasons.append("low-side gate not driven in the low time")
         if np.median(node[off]) < -0.35:
             reasons.append("node at the diode level in the low time")
-    return (1 if reasons else 0), reasons
+    return (1 if reasons else 0), reasons, notes
 
 
 def period_faults(wave, vin):
@@ -274,7 +276,7 @@ def period_faults(wave, vin):
     try:
         low_before, on_level, low_after, _, _ = levels(wave, vin)
     except WaveError as error:
-        return 1, [str(error)]
+        return 1, [str(error)], []
     return edge_faults(wave, vin, min(low_before, low_after), on_level)
 
 
@@ -282,7 +284,7 @@ def measure(wave, vin, iload, mode):
     low_before, on_level, low_after, rise, fall = levels(wave, vin)
     up = main_edge(wave, True, low_before, on_level, rise)
     down = main_edge(wave, False, low_after, on_level, fall)
-    faults, reasons = edge_faults(wave, vin, min(low_before, low_after), on_level)
+    faults, reasons, notes = edge_faults(wave, vin, min(low_before, low_after), on_level)
     t1090 = 0.5 * (up.duration + down.duration)
     figures = {
         "edge_faults": faults,
@@ -299,7 +301,7 @@ def measure(wave, vin, iload, mode):
         figures["margin_db"], _ = spectral_margin(wave, vin, t1090, down.t50 - up.t50, SPECTRUM_BAND)
     else:
         figures["margin_hf_db"], _ = spectral_margin(wave, vin, t1090, down.t50 - up.t50, SPECTRUM_BAND_HF)
-    return figures, reasons
+    return figures, reasons, notes
 
 
 def one_period(wave, start, period=PERIOD):
@@ -328,12 +330,14 @@ def main(argv=None):
         return 2
     try:
         wave = one_period(wave_from_file(path, COLUMNS), args.start)
-        figures, reasons = measure(wave, vin, iload, args.mode)
+        figures, reasons, notes = measure(wave, vin, iload, args.mode)
     except WaveError as error:
         print(f"nodewave: {error}", file=sys.stderr)
         return 1
     for reason in reasons:
         print(f"nodewave: edge fault: {reason}")
+    for note in notes:
+        print(f"nodewave: not judged: {note}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

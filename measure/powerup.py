@@ -23,10 +23,12 @@ def main(argv=None):
         wave = wave_from_file(path, COLUMNS)
         faults = 0
         for start in args.starts:
-            count, reasons = period_faults(one_period(wave, start, PERIOD), vin)
+            count, reasons, notes = period_faults(one_period(wave, start, PERIOD), vin)
             faults += count
             for reason in reasons:
-                print(f"powerup: period at {start * 1e9:.0f} ns: {reason}")
+                print(f"powerup: period at {start * 1e9:.0f} ns: edge fault: {reason}")
+            for note in notes:
+                print(f"powerup: period at {start * 1e9:.0f} ns: not judged: {note}")
     except WaveError as error:
         print(f"powerup: {error}", file=sys.stderr)
         return 1

@@ -1,21 +1,20 @@
 Power-up in both supply orders, then a reset pulse in tie-up and two periods
 .param vin=4.0 vdd=1.8 tlogic_ns=0.4 iload=0.3
-.param vin_first=1
 .param ramp=0.5u period=250n clock=3.90625n
-.param release=1.05u tstart=1.10009u
+.param release=2.45u tstart=2.50009u
 .param lout=1u rlout=1.26 cout=10u vout=1.2
 .param duty={(vout + iload*(rlout + 0.6))/vin}
-.param vin_start={ramp*(1 - vin_first)} vdd_start={ramp*vin_first}
 
-* Supplies ramp one after the other
-vsupply vin_source 0 pwl(0 0 {vin_start} 0 {vin_start + ramp} {vin})
+* Supplies: VIN first, both down, then VDD first, all in one run
+* The co-simulated sequencer cannot be loaded twice in a run, so both orders share one transient.
+vsupply vin_source 0 pwl(0 0 {ramp} {vin} 1.1u {vin} 1.2u 0 {1.4u + ramp} 0 {1.4u + 2*ramp} {vin})
 lsupply vin_source vin_a 0.1n
 rsupply vin_a vin_pin 10m
 cbypass vin_pin vin_esr 10n
 rbypass vin_esr 0 20m
 vpvin vin_pin pvin 0
 vavin vin_pin avin 0
-vlogic vdd_source 0 pwl(0 0 {vdd_start} 0 {vdd_start + ramp} {vdd})
+vlogic vdd_source 0 pwl(0 0 {ramp} 0 {2*ramp} {vdd} 1.1u {vdd} 1.2u 0 1.4u 0 {1.4u + ramp} {vdd})
 llogic vdd_source vdd_a 0.1n
 rlogic vdd_a vdd_pin 50m
 clogic vdd_pin 0 1n
@@ -24,7 +23,7 @@ iiref vdd iref 10u
 riref vdd iref 10meg
 ciref vdd iref 0.2p
 
-* Reset held through the ramps, released, then pulsed for 5 ns in the first tie-up
+* Reset held through both power-ups, released, then pulsed for 5 ns in the first tie-up
 vclk clk 0 pulse(0 {vdd} {clock/2} 100p 100p {clock/2 - 100p} {clock})
 vpwm pwm 0 pulse(0 {vdd} {tstart} 100p 100p {duty*period - 100p} {period})
 vfast fast 0 0
@@ -56,22 +55,14 @@ rload vout 0 {vout/iload}
 .control
 set wr_vecnames
 set wr_singlescale
-
-* VIN first, then the reset pulse and two periods
 save v(sw) i(vpvin) i(vpgnd) v(xdut.gl) v(pwm) v(avin) i(vavin) v(vdd) i(vvdd)
-tran 50p 1.85u 0 50p
-meas tran hs_peak max i(vpvin) from=0 to=1.05u
-let hs_peak_ua = 1e6*hs_peak
+tran 0.1n 3.25u 0 0.1n
+meas tran hs_peak_vin_first max i(vpvin) from=0 to=1.05u
+meas tran hs_peak_vdd_first max i(vpvin) from=1.4u to=2.45u
+let hs_peak_ua = 1e6*hs_peak_vin_first
+print hs_peak_ua
+let hs_peak_ua = 1e6*hs_peak_vdd_first
 print hs_peak_ua
 wrdata powerup.txt v(sw) i(vpvin) i(vpgnd) v(xdut.gl) v(pwm) v(avin) i(vavin) v(vdd) i(vvdd)
-
-* VDD first, ramps only
-alterparam vin_first = 0
-reset
-save i(vpvin)
-tran 50p 1.05u 0 50p
-meas tran hs_peak max i(vpvin) from=0 to=1.05u
-let hs_peak_ua = 1e6*hs_peak
-print hs_peak_ua
 .endc
 .end

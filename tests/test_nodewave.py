@@ -16,7 +16,8 @@ def figures(tmp_path, mode="slow", iload=0.3, vin=4.0, **options):
     path = tmp_path / "node.txt"
     signals.write(path, signals.node_period(vin=vin, **options))
     wave = nodewave.one_period(nodewave.wave_from_file(path, nodewave.COLUMNS), 50e-9)
-    return nodewave.measure(wave, vin, iload, mode)
+    found, reasons, _ = nodewave.measure(wave, vin, iload, mode)
+    return found, reasons
 
 
 def test_erf_edge_has_no_shape_error_and_a_wide_margin(tmp_path):
@@ -82,7 +83,7 @@ def test_missing_fall_is_an_edge_fault(tmp_path):
     path = tmp_path / "node.txt"
     signals.write(path, columns)
     wave = nodewave.one_period(nodewave.wave_from_file(path, nodewave.COLUMNS), 50e-9)
-    faults, reasons = nodewave.edge_faults(wave, 4.0, 0.0, 4.0)
+    faults, reasons, _ = nodewave.edge_faults(wave, 4.0, 0.0, 4.0)
     assert faults == 1 and reasons
 
 
@@ -92,7 +93,7 @@ def test_idle_low_side_is_an_edge_fault(tmp_path):
     path = tmp_path / "node.txt"
     signals.write(path, columns)
     wave = nodewave.one_period(nodewave.wave_from_file(path, nodewave.COLUMNS), 50e-9)
-    faults, reasons = nodewave.edge_faults(wave, 4.0, -0.7, 4.0)
+    faults, reasons, _ = nodewave.edge_faults(wave, 4.0, -0.7, 4.0)
     assert faults == 1
     assert any("low-side gate" in reason for reason in reasons)
 
@@ -142,3 +143,14 @@ def test_powerup_fails_without_its_file():
     done = subprocess.run([sys.executable, "-m", "measure.powerup", str(CASES / "does_not_exist.txt"), "--vin", "4.0", "--starts", "50e-9"],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0 and "powerup:" in done.stderr
+
+
+def test_short_low_time_is_noted_not_faulted(tmp_path):
+    columns = signals.node_period(low=-0.7, width=190e-9, rise_ns=6.0, fall_ns=6.0)
+    columns["v(gl)"] = np.zeros_like(columns["time"])
+    path = tmp_path / "node.txt"
+    signals.write(path, columns)
+    wave = nodewave.one_period(nodewave.wave_from_file(path, nodewave.COLUMNS), 50e-9)
+    faults, reasons, notes = nodewave.edge_faults(wave, 4.0, -0.7, 4.0)
+    assert faults == 0, reasons
+    assert notes == ["low time too short to judge the low side"]

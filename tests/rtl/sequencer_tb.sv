@@ -7,9 +7,9 @@ module sequencer_tb;
     localparam real STEP = 0.05;
 
     localparam logic [4:0] PRE_CODE_SLOW = 5'd12, PRE_CODE_FAST = 5'd24;
-    localparam logic [4:0] NORM1_SLOW = 5'd7, NORM1_FAST = 5'd10;
-    localparam logic [4:0] LIFT_SLOW = 5'd15, LIFT_FAST = 5'd30;
-    localparam logic [4:0] NORM2_SLOW = 5'd7, NORM2_FAST = 5'd14;
+    localparam logic [4:0] NORM1_SLOW = 5'd8, NORM1_FAST = 5'd20;
+    localparam logic [4:0] LIFT_SLOW = 5'd24, LIFT_FAST = 5'd31;
+    localparam logic [4:0] NORM2_SLOW = 5'd14, NORM2_FAST = 5'd24;
     localparam logic [4:0] NORM3_SLOW = 5'd0, NORM3_FAST = 5'd0;
     localparam logic [4:0] PREOFF_SLOW = 5'd12, PREOFF_FAST = 5'd24;
     localparam logic [4:0] NORM4_SLOW = 5'd13, NORM4_FAST = 5'd26;
