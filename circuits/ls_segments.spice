@@ -5,9 +5,10 @@
 XMREF ILS ILS GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_ils ILS GND 20f
 
-* Slow discharge, 50 x ILS (1 mA at 4 V), tau about 2 ns
-XMSD sd ILS GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 m=50 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSDC GL sdg sd GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=6 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* Slow discharge, 100 x ILS (2 mA at 4 V), tau about 2 ns
+* At ss_hot and 3.0 V half of this took 40 ns to release the low side.
+XMSD sd ILS GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 m=100 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSDC GL sdg sd GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=12 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XRSD LS_SLOW_OFF sdg GND sky130_fd_pr__res_high_po w=1 l=5.5
 XCSD sdg GND sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
@@ -28,11 +29,12 @@ XMCT ctg ctg clamp AVIN sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 p
 XMCS ctg NBIAS GND GND sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XCCT ctg GND sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* Slow charge from AVIN, about 1 mA at 4 V
+* Slow charge from AVIN, about 2 mA at 4 V
+* Half of this left GL short of AVIN in the middle of the low time at ss_hot and 3.0 V.
 XMSR sr ILS GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSP sr sr AVIN AVIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XMSO so sr AVIN AVIN sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8 as=5.8 pd=42 ps=42
-XMSS GL sog so AVIN sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8 as=5.8 pd=42 ps=42
+XMSO so sr AVIN AVIN sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=4 ad=11.6 as=11.6 pd=84 ps=84
+XMSS GL sog so AVIN sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=4 ad=11.6 as=11.6 pd=84 ps=84
 XRSS LS_SLOW_ON_G sog GND sky130_fd_pr__res_high_po w=1 l=5.5
 XCSS sog AVIN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 cw_sr sr GND 20f

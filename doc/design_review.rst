@@ -91,3 +91,41 @@ field failure or a thin margin that no row would catch.
      - risk to power rows
      - Reference branches at 1/8 of a unit or less.
      - ``power_slow``, ``power_fast``
+   * - D1
+     - The plateau replica ignores the load current. At 3.0 V the plateau moves 0.3 to 0.4 V
+       between 200 and 400 mA, so a fixed throttle either leaves the normal segment a long approach
+       at 400 mA or lets the pre-charge run into the lift-off at 200 mA.
+     - breaks edge, shape and spectrum rows
+     - Held in simulation: at tt the slow rise is 2.5 ns at 5.0 V and 200 mA and 8.9 ns at 3.0 V
+       and 400 mA. The replica was set just above threshold so that the pre-charge stops before
+       any lift-off, which bounds the light-load case. A replica biased from the inductor current,
+       sensed in a matched unit of the low side before each edge, is the fix still to build.
+     - ``stage_slow`` edge rows at 200 and 400 mA; open on the pending list
+   * - D2
+     - In fast mode the edge takes 3 to 4 ns, but a synchronised phase change takes 8 to 12 ns, so
+       the drop-out and tie-up terms of the clocked phases are not armed when the comparators fire.
+     - breaks fast rows
+     - Edge progress is held in set-reset flags that the comparators set directly, each armed by
+       the one before, and the clocked machine follows and clears them.
+     - the directed sequencer test (fast periods); ``stage_fast``
+   * - D3
+     - A 1.8 V output from 3.0 V at 400 mA leaves PWM low for about 37 ns, and a PWM high that
+       arrives before idle low waited there, so the high side started late every period.
+     - breaks function at the top of the output range
+     - PWM high in low-side engage, or in tie-down once ``gh_high`` is true, goes straight to
+       low-side release. The project's own rows run the stage at 1.8 V and 1.0 V output.
+     - ``function_vout_top``, ``function_vout_bottom`` at every corner
+   * - D4
+     - A stage whose low side never turns on passes every function row and improves the others,
+       because the node still makes one full rise and fall.
+     - risk (the converter loses over 100 mW in the body diode)
+     - ``edge_faults`` also counts a period whose low-side gate is not near AVIN, or whose node
+       still sits at the diode level, in the middle of a low time long enough to judge.
+     - ``tests/test_nodewave.py``; the planted level shifter fault is caught this way
+   * - D5
+     - ``sw_neg`` asserts at -0.35 V and, with 200 mV of hysteresis and 100 mV of offset, can stay
+       high at the -0.1 V of idle low. The next release then ends at once, with GL still high.
+     - breaks shape and shoot-through rows at some mismatch draws
+     - Release accepts ``sw_neg`` only if it was low on entry, and otherwise waits for ``gl_below``.
+       A stage run with the comparator offset forced to its budget limit is not built yet.
+     - the directed sequencer test; the forced-offset run is on the pending list

@@ -11,8 +11,8 @@
 module edge_sequencer #(
     parameter logic [4:0] PRE_CODE_SLOW = 5'd12,
     parameter logic [4:0] PRE_CODE_FAST = 5'd24,
-    parameter logic [4:0] NORM1_SLOW    = 5'd8,
-    parameter logic [4:0] NORM1_FAST    = 5'd20,
+    parameter logic [4:0] NORM1_SLOW    = 5'd12,
+    parameter logic [4:0] NORM1_FAST    = 5'd24,
     parameter logic [4:0] LIFT_SLOW     = 5'd24,
     parameter logic [4:0] LIFT_FAST     = 5'd31,
     parameter logic [4:0] NORM2_SLOW    = 5'd14,

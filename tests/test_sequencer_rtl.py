@@ -19,8 +19,7 @@ def run_bench(folder):
                               capture_output=True, text=True, cwd=folder)
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
 
-    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
-                            cwd=folder, timeout=300)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout
 

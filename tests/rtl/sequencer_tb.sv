@@ -7,7 +7,7 @@ module sequencer_tb;
     localparam real STEP = 0.05;
 
     localparam logic [4:0] PRE_CODE_SLOW = 5'd12, PRE_CODE_FAST = 5'd24;
-    localparam logic [4:0] NORM1_SLOW = 5'd8, NORM1_FAST = 5'd20;
+    localparam logic [4:0] NORM1_SLOW = 5'd12, NORM1_FAST = 5'd24;
     localparam logic [4:0] LIFT_SLOW = 5'd24, LIFT_FAST = 5'd31;
     localparam logic [4:0] NORM2_SLOW = 5'd14, NORM2_FAST = 5'd24;
     localparam logic [4:0] NORM3_SLOW = 5'd0, NORM3_FAST = 5'd0;
