@@ -330,10 +330,17 @@ def main(argv=None):
         return 2
     try:
         wave = one_period(wave_from_file(path, COLUMNS), args.start)
-        figures, reasons, notes = measure(wave, vin, iload, args.mode)
     except WaveError as error:
         print(f"nodewave: {error}", file=sys.stderr)
         return 1
+    try:
+        figures, reasons, notes = measure(wave, vin, iload, args.mode)
+    except WaveError as error:
+        # A period without both main edges is a faulty period; the edge figures stay unmeasured.
+        print(f"nodewave: edge fault: {error}")
+        print(f"nodewave: not measured: every figure but edge_faults")
+        print("edge_faults = 1")
+        return 0
     for reason in reasons:
         print(f"nodewave: edge fault: {reason}")
     for note in notes:

@@ -154,3 +154,14 @@ def test_short_low_time_is_noted_not_faulted(tmp_path):
     faults, reasons, notes = nodewave.edge_faults(wave, 4.0, -0.7, 4.0)
     assert faults == 0, reasons
     assert notes == ["low time too short to judge the low side"]
+
+
+def test_period_without_a_fall_is_one_fault_and_nothing_else(tmp_path):
+    columns = signals.node_period()
+    columns["v(sw)"] = np.where(columns["time"] > 100e-9, 4.0, columns["v(sw)"])
+    path = tmp_path / "node.txt"
+    signals.write(path, columns)
+    done = run_cli(str(path), "--mode", "slow", "--vin", "4.0", "--iload", "0.3")
+    assert done.returncode == 0, done.stderr
+    assert "edge_faults = 1" in done.stdout
+    assert "rise_ns" not in done.stdout and "not measured" in done.stdout
