@@ -338,7 +338,7 @@ def main(argv=None):
     except WaveError as error:
         # A period without both main edges is a faulty period; the edge figures stay unmeasured.
         print(f"nodewave: edge fault: {error}")
-        print(f"nodewave: not measured: every figure but edge_faults")
+        print("nodewave: not measured: every figure but edge_faults")
         print("edge_faults = 1")
         return 0
     for reason in reasons:
