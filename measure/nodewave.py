@@ -236,14 +236,21 @@ def transitions(time, signal, low, high):
     return found
 
 
-def edge_faults(wave, vin, low_level, on_level):
-    """0 for a good period, 1 for a missing, extra, late or unfinished edge or an idle low side; the reasons; notes on what was not judged."""
-    time, node, pwm = wave.time, wave["sw"], wave["pwm"]
+def pwm_pulse(wave):
+    """The one PWM rise and fall of the period; anything else is a broken bench, not a faulty period."""
+    pwm = wave["pwm"]
     half = 0.5 * (pwm.max() + pwm.min())
-    pwm_up = crossing(time, pwm, half, True)
-    pwm_down = crossing(time, pwm, half, False)
+    pwm_up = crossing(wave.time, pwm, half, True)
+    pwm_down = crossing(wave.time, pwm, half, False)
     if len(pwm_up) != 1 or len(pwm_down) != 1 or pwm_down[0] < pwm_up[0]:
         raise WaveError("the period must hold exactly one PWM pulse, high then low")
+    return pwm_up, pwm_down
+
+
+def edge_faults(wave, vin, low_level, on_level):
+    """0 for a good period, 1 for a missing, extra, late or unfinished edge or an idle low side; the reasons; notes on what was not judged."""
+    time, node = wave.time, wave["sw"]
+    pwm_up, pwm_down = pwm_pulse(wave)
     reasons = []
     span = on_level - low_level
     edges = transitions(time, node, low_level + 0.1 * span, low_level + 0.9 * span)
@@ -273,6 +280,7 @@ def edge_faults(wave, vin, low_level, on_level):
 
 def period_faults(wave, vin):
     """edge_faults of one period, counting a period whose edges cannot be found as faulty."""
+    pwm_pulse(wave)
     try:
         low_before, on_level, low_after, _, _ = levels(wave, vin)
     except WaveError as error:
@@ -334,17 +342,20 @@ def main(argv=None):
         print(f"nodewave: {error}", file=sys.stderr)
         return 1
     try:
-        figures, reasons, notes = measure(wave, vin, iload, args.mode)
+        try:
+            figures, reasons, notes = measure(wave, vin, iload, args.mode)
+        except WaveError:
+            # A period without both main edges is a faulty period; the edge figures stay unmeasured.
+            faults, reasons, notes = period_faults(wave, vin)
+            figures = {"edge_faults": faults}
+            notes = notes + ["every figure but edge_faults, since the main edges are not both there"]
     except WaveError as error:
-        # A period without both main edges is a faulty period; the edge figures stay unmeasured.
-        print(f"nodewave: edge fault: {error}")
-        print("nodewave: not measured: every figure but edge_faults")
-        print("edge_faults = 1")
-        return 0
+        print(f"nodewave: {error}", file=sys.stderr)
+        return 1
     for reason in reasons:
         print(f"nodewave: edge fault: {reason}")
     for note in notes:
-        print(f"nodewave: not judged: {note}")
+        print(f"nodewave: not measured: {note}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -165,3 +165,24 @@ def test_period_without_a_fall_is_one_fault_and_nothing_else(tmp_path):
     assert done.returncode == 0, done.stderr
     assert "edge_faults = 1" in done.stdout
     assert "rise_ns" not in done.stdout and "not measured" in done.stdout
+
+
+def test_period_without_a_pwm_pulse_fails(tmp_path):
+    columns = signals.node_period()
+    columns["v(sw)"] = np.where(columns["time"] > 100e-9, 4.0, columns["v(sw)"])
+    columns["v(pwm)"] = np.zeros_like(columns["time"])
+    path = tmp_path / "node.txt"
+    signals.write(path, columns)
+    done = run_cli(str(path), "--mode", "slow", "--vin", "4.0", "--iload", "0.3")
+    assert done.returncode != 0
+    assert "PWM pulse" in done.stderr
+
+
+def test_good_edges_without_a_pwm_pulse_fail(tmp_path):
+    columns = signals.node_period()
+    columns["v(pwm)"] = np.zeros_like(columns["time"])
+    path = tmp_path / "node.txt"
+    signals.write(path, columns)
+    done = run_cli(str(path), "--mode", "slow", "--vin", "4.0", "--iload", "0.3")
+    assert done.returncode != 0
+    assert "PWM pulse" in done.stderr
