@@ -64,7 +64,7 @@ Two commands set everything up on a fresh machine:
 | `make demo` | installs the Python packages, compiles the sequencer, simulates the stage at typical in slow and fast mode, prints the figures and writes `build/demo_slow.png` and `build/demo_fast.png` (node, gates and gate current) |
 | `make check` | the test command: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-The project needs these tools on the machine: `signoff` (the sign-off command; read `signoff help`), ngspice 45 with d_cosim and Icarus's libvvp, Icarus Verilog, Python 3 with numpy, scipy, matplotlib and pytest, and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is what CI accepts until the specification is built. CI runs `.ci/run` in a clean clone with an empty HOME. On 2026-12-19 it took 33 minutes on an 8-core machine (1969 s, of which `signoff run` took 30 minutes) and ended `SIGNOFF OPEN`: every failing row is on the pending list, and the planted fault was caught.
+The project needs these tools on the machine: `signoff` (the sign-off command; read `signoff help`), ngspice 45 with d_cosim and Icarus's libvvp, Icarus Verilog, Python 3 with numpy, scipy, matplotlib and pytest, and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is what CI accepts until the specification is built. CI runs `.ci/run` in a clean clone with an empty HOME. On 2026-12-20 it took 34 minutes on an 8-core machine (2013 s, of which `signoff run` took 33 minutes) and ended `SIGNOFF OPEN`: every failing row is on the pending list, and the planted fault was caught.
 
 ## Repository
 
