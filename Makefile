@@ -4,9 +4,9 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl demo check test signoff pending clean
+.PHONY: all setup rtl layout demo check test signoff pending clean
 
-all: setup rtl
+all: setup rtl layout
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -18,13 +18,24 @@ $(BUILD)/rtl/sequencer_cosim.vvp: rtl/edge_sequencer.sv tb/cosim/sequencer_cosim
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-# Stage at typical in both modes, with plots
-DEMO_RUNS := build/signoff/driver.sim.stage_slow+stage_fast/spec
+# Drawn high-side core, simulated extracted in every stage run
+layout: $(BUILD)/layout/hs_core.gds
+
+$(BUILD)/layout/hs_core.gds: layout/hs_core.py
+	$(PYTHON) layout/hs_core.py hs_core --out $(BUILD)/layout
+
+# Picture of the drawn core for the docs
+doc/hs_core_layout.png: $(BUILD)/layout/hs_core.gds
+	$(PYTHON) layout/hs_core.py hs_core --out $(BUILD)/layout --png
+	cp $(BUILD)/layout/hs_core.png $@
+
+# Stage at typical in both modes, schematic, with the gate current of each segment
+DEMO_RUNS := build/signoff/driver.sim.demo_slow+demo_fast/spec
 
 demo: all
-	signoff sim signoff/driver.toml stage_slow stage_fast --corner tt --at vin=4.0 --at iload=0.3 --samples 0 | grep -v "^row"
-	$(PYTHON) -m measure.plots $(DEMO_RUNS)/stage_slow/tt_iload_0.3_vin_4.0 build/demo_slow.png --title "stage_slow, schematic, tt, 4.0 V, 300 mA (make demo)"
-	$(PYTHON) -m measure.plots $(DEMO_RUNS)/stage_fast/tt_iload_0.3_vin_4.0 build/demo_fast.png --title "stage_fast, schematic, tt, 4.0 V, 300 mA (make demo)"
+	signoff sim signoff/driver.toml demo_slow demo_fast --corner tt --at vin=4.0 --at iload=0.3 --samples 0 --schematic | grep -v "^row"
+	$(PYTHON) -m measure.plots $(DEMO_RUNS)/demo_slow/tt_iload_0.3_vin_4.0 build/demo_slow.png --title "demo_slow, schematic, tt, 4.0 V, 300 mA (make demo)"
+	$(PYTHON) -m measure.plots $(DEMO_RUNS)/demo_fast/tt_iload_0.3_vin_4.0 build/demo_fast.png --title "demo_fast, schematic, tt, 4.0 V, 300 mA (make demo)"
 
 test: all
 	$(PYTHON) -m pytest -q tests

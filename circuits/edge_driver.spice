@@ -7,21 +7,24 @@
 .include dead_time.spice
 .include sense_divider.spice
 .include node_comparator.spice
+.include valley_sense.spice
 
 .subckt edge_driver PVIN AVIN SW PGND GND VDD IREF
 + PRE_ON0 PRE_ON1 PRE_ON2 PRE_ON3 PRE_ON4 NORM_ON0 NORM_ON1 NORM_ON2 NORM_ON3 NORM_ON4
 + PRE_OFF0 PRE_OFF1 PRE_OFF2 PRE_OFF3 PRE_OFF4 NORM_OFF0 NORM_OFF1 NORM_OFF2 NORM_OFF3 NORM_OFF4
 + PRE_DUMP HS_TIE_ON HS_PRE_ARM HS_NORM_ARM HS_TIE_OFF LS_TIE_ON LS_SLOW_ON LS_SLOW_OFF LS_HOLD MID_FAST
-+ SW_NEG ABOVE_MID ABOVE_TOP GL_BELOW GL_ABOVE GH_HIGH
++ SW_NEG ABOVE_LOW ABOVE_MID ABOVE_HIGH ABOVE_TOP GL_BELOW GL_ABOVE GH_HIGH
 
 * Power switches
-xpower PVIN SW GH GL PGND power_stage
+* The zero-volt source reads the switch's gate current for the stage bench.
+xpower PVIN SW gh_switch GL PGND power_stage
+vgate_probe GH gh_switch 0
 
 * Bias
 xbias AVIN VDD GND IREF ihs ils nbias vin_bias
 
 * High-side drive
-xcore GH AVIN VDD GND ihs nbias
+xcore GH SW AVIN VDD GND ihs nbias ival ABOVE_TOP
 + PRE_ON0 PRE_ON1 PRE_ON2 PRE_ON3 PRE_ON4 NORM_ON0 NORM_ON1 NORM_ON2 NORM_ON3 NORM_ON4
 + PRE_OFF0 PRE_OFF1 PRE_OFF2 PRE_OFF3 PRE_OFF4 NORM_OFF0 NORM_OFF1 NORM_OFF2 NORM_OFF3 NORM_OFF4
 + PRE_DUMP HS_PRE_ARM HS_NORM_ARM hs_core
@@ -35,12 +38,16 @@ xties GH GL PVIN AVIN VDD GND PGND HS_TIE_ON HS_TIE_OFF tie_off_n gh_pullup_g ls
 * Low-side drive
 xlow GL AVIN VDD GND ils nbias LS_SLOW_OFF ls_slow_on_g ls_segments
 
+* Valley current, held while the low side is tied on
+xvalley SW GL PGND AVIN VDD GND nbias LS_TIE_ON ival valley_sense
+
 * Gate and node sensing
 xdead GH GL AVIN VDD GND GL_BELOW GL_ABOVE GH_HIGH dead_time
-xdiv SW AVIN VDD GND MID_FAST swdiv ref_mid ref_top ref_neg sense_divider
-xcneg ref_neg swdiv SW_NEG VDD GND nbias node_comparator
-xcmid swdiv ref_mid ABOVE_MID VDD GND nbias node_comparator
-xctop swdiv ref_top ABOVE_TOP VDD GND nbias node_comparator
+xdiv SW AVIN VDD GND MID_FAST swdiv ref_mid ref_top ref_neg nbias swtop ref_low sense_divider
+xcneg ref_neg swdiv SW_NEG VDD GND nbias AVIN node_comparator
+xclow swdiv ref_low ABOVE_LOW VDD GND nbias AVIN node_comparator
+xcmid swdiv ref_mid ABOVE_MID VDD GND nbias AVIN node_comparator
+xchigh swtop ref_top ABOVE_HIGH VDD GND nbias AVIN node_comparator
 
 * Wire estimates
 * GH and GL run the length of the switch arrays.
@@ -50,5 +57,5 @@ cw_sw SW GND 1p
 cw_nbias nbias GND 50f
 cw_ihs ihs GND 50f
 cw_ils ils GND 50f
-cw_swdiv swdiv GND 20f
+cw_ival ival GND 20f
 .ends edge_driver

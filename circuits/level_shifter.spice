@@ -26,7 +26,4 @@ XMNO OUT A GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 XMPOB OUTB B AVIN AVIN sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMNOB OUTB B GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-cw_inb INB GND 5f $ wire estimate
-cw_a A GND 5f $ wire estimate
-cw_b B GND 5f $ wire estimate
 .ends level_shifter

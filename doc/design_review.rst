@@ -96,11 +96,11 @@ field failure or a thin margin that no row would catch.
        between 200 and 400 mA, so a fixed throttle either leaves the normal segment a long approach
        at 400 mA or lets the pre-charge run into the lift-off at 200 mA.
      - breaks edge, shape and spectrum rows
-     - Held in simulation: at tt the slow rise is 2.5 ns at 5.0 V and 200 mA and 8.9 ns at 3.0 V
-       and 400 mA. The replica was set just above threshold so that the pre-charge stops before
-       any lift-off, which bounds the light-load case. A replica biased from the inductor current,
-       sensed in a matched unit of the low side before each edge, is the fix still to build.
-     - ``stage_slow`` edge rows at 200 and 400 mA; open on the pending list
+     - The approach now ends on the switch current. A fine approach pulls GH with the error between
+       the held valley current and a sense of the switch current, so it stops near 60% of the valley
+       current at every load (see R16). At tt the slow rise spans 3.8 to 4.9 ns over 3.0 to 5.0 V and
+       200 to 400 mA, against 2.5 to 8.9 ns before.
+     - ``stage_slow`` edge rows at 200 and 400 mA
    * - D2
      - In fast mode the edge takes 3 to 4 ns, but a synchronised phase change takes 8 to 12 ns, so
        the drop-out and tie-up terms of the clocked phases are not armed when the comparators fire.
@@ -127,5 +127,45 @@ field failure or a thin margin that no row would catch.
        high at the -0.1 V of idle low. The next release then ends at once, with GL still high.
      - breaks shape and shoot-through rows at some mismatch draws
      - Release accepts ``sw_neg`` only if it was low on entry, and otherwise waits for ``gl_below``.
-       A stage run with the comparator offset forced to its budget limit is not built yet.
-     - the directed sequencer test; the forced-offset run is on the pending list
+       The stage also runs with the trip forced 100 mV either way at the node.
+     - the directed sequencer test; ``function_neg_offset_high`` and ``function_neg_offset_low``
+   * - R13
+     - At 3.0 V and 400 mA the fast approach of GL to a gate-level clamp already needs 0.35 V across
+       the low side, so it carries the node to the ``sw_neg`` level before the slow segment starts.
+     - breaks ``spectrum_slow``
+     - To be built: the fast approach ends on the node and ``sw_neg`` is armed only once the slow
+       segment runs. The low side still stops at its replica clamp.
+     - ``spectrum_slow`` at 3.0 V, 400 mA; open on the pending list
+   * - R14
+     - The gap that GH crosses before lift-off does not scale with VIN but the approach currents do,
+       so a bell timed from phase-1 entry lifts off 4 ns apart between 3.0 and 5.0 V.
+     - breaks shape and spectrum rows at one end of VIN
+     - The approach ends on the switch current (fine approach), so only the last margin is crossed
+       at the lift-off current at both ends of VIN. The bell is still enabled at phase-1 entry
+       behind its two-section slew, because a bell started by the lift-off detector came too late
+       (attempt 1 in "Gaussian edge: three attempts at the shape and spectrum rows"). The stage
+       bench prints the gate current at lift-off as a share of the peak (``gate_lift_rise_pct``).
+     - ``shape_slow_rise`` and ``spectrum_slow`` at 3.0 and 5.0 V; open on the pending list
+   * - R15
+     - The Miller capacitance near the on level is 1.3 to 2.5 times its mid-edge value, so a bell
+       that falls after mid-edge stretches the rise past 7.8 ns at ss_hot.
+     - breaks ``edge_slow_rise`` at ss_hot, and ``shape_slow_rise``
+     - The rise code holds from lift-off to the triode entry, which a triode detector finds by node
+       level against GH, and the current-limited tie-up lands the edge.
+     - ``edge_slow_rise`` and ``shape_slow_rise`` at ss_hot, 3.0 V, 400 mA
+   * - R16
+     - Every stage bench measures the first period after reset, so a plateau target sampled at the
+       previous lift-off always runs on its default.
+     - breaks edge, shape and spectrum rows at one load
+     - The valley current is sensed in a matched unit of the low side while it conducts before the
+       edge and held (valley_sense), and the fine approach compares the switch current with it.
+     - ``edge_slow_*`` and ``shape_slow_*`` at 200 and 400 mA
+   * - R17
+     - A ``sw_neg`` level taken from the VIN ladder moves from -0.35 V at 3.0 V to -0.58 V at 5.0 V,
+       below the diode level at 125 C once offset and hysteresis are added.
+     - risk (diode conduction, shortest PWM low)
+     - The level comes from a fixed reference, a copy of the node string less a sink from NBIAS.
+       Over the corners and 30 mismatch samples the trip still spans -0.50 to -0.08 V against
+       -0.45 to -0.2 V, so this stays open ("sw_neg trip points leave the -0.45 to -0.2 V window").
+     - ``comparator_mm_tb`` at ss_hot and ff_cold; ``function_neg_offset_high`` and
+       ``function_neg_offset_low``

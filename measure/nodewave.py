@@ -16,6 +16,11 @@ SPECTRUM_BAND = (200e6, 500e6)
 SPECTRUM_BAND_HF = (400e6, 1000e6)
 BAND_WIDTH = 20e6
 COLUMNS = ("time", "sw", "i_hs", "i_ls", "gl", "pwm", "avin", "i_avin", "vdd", "i_vdd")
+# With --gate the deck's last column is i(v.xdut.vgate_probe), the current into GH.
+GATE_PROBE = "i(v.xdut.vgate_probe)"
+GATE_COLUMNS = COLUMNS + ("i_gate",)
+SETTLED_SHARE = 0.03
+GATE_SMOOTHING = 0.25e-9
 
 
 class WaveError(Exception):
@@ -63,11 +68,17 @@ def read_wave(path):
 def wave_from_file(path, columns):
     """Map the file's vectors onto our column names, in the order COLUMNS gives them."""
     names, data = read_wave(path)
+    if columns == GATE_COLUMNS and len(names) == len(COLUMNS):
+        raise WaveError(f"{path}: no gate current column {GATE_PROBE}, which --gate needs")
     if len(names) != len(columns):
         raise WaveError(f"{path}: expected {len(columns)} columns ({', '.join(columns)}), found {len(names)}")
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise WaveError(f"{path}: time does not increase")
+    if "i_gate" in columns:
+        bad = ~np.isfinite(data[:, columns.index("i_gate")])
+        if bad.any():
+            raise WaveError(f"{path}: the gate current {GATE_PROBE} is not finite at {time[bad][0]*1e9:.3f} ns")
     return Wave(time, {name: data[:, index] for index, name in enumerate(columns)})
 
 
@@ -288,7 +299,46 @@ def period_faults(wave, vin):
     return edge_faults(wave, vin, min(low_before, low_after), on_level)
 
 
-def measure(wave, vin, iload, mode):
+class GateError(Exception):
+    """The gate figures cannot be measured although the main edges are there."""
+
+
+def mean_magnitude(time, signal, start, stop):
+    """Mean of |signal| over [start, stop], the signal linear between samples."""
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.abs(np.interp(grid, time, signal)), grid)) / (stop - start)
+
+
+def gate_at_lift_and_landing(wave, edge):
+    """Gate current at the node's lift-off and landing, in % of its peak during the edge.
+
+    Lift-off is the last time before the 50% crossing at which the node is still within 3% of
+    the swing of its starting level, landing the first time after it at which the node is within
+    3% of its final level. The current at an instant is the mean magnitude over +-0.25 ns, and the
+    peak is the largest such value between lift-off and landing.
+    """
+    time, node, gate = wave.time, wave["sw"], wave["i_gate"]
+    start_level, final_level = (edge.low, edge.high) if edge.rising else (edge.high, edge.low)
+    swing = final_level - start_level
+    name = "rising" if edge.rising else "falling"
+    lifts = crossing(time, node, start_level + SETTLED_SHARE * swing, edge.rising, stop=edge.t50)
+    landings = crossing(time, node, final_level - SETTLED_SHARE * swing, edge.rising, start=edge.t50)
+    if not lifts or not landings:
+        raise GateError(f"the {name} edge has no lift-off or landing within {100 * SETTLED_SHARE:g}% of its levels")
+    lift, landing = lifts[-1], landings[0]
+
+    def current(moment):
+        return mean_magnitude(time, gate, moment - GATE_SMOOTHING, moment + GATE_SMOOTHING)
+
+    during = time[window(time, lift, landing)]
+    peak = max(current(moment) for moment in np.concatenate(([lift], during, [landing])))
+    if not peak > 0:
+        raise GateError(f"no gate current during the {name} edge")
+    return 100 * current(lift) / peak, 100 * current(landing) / peak
+
+
+def measure(wave, vin, iload, mode, gate=False):
     low_before, on_level, low_after, rise, fall = levels(wave, vin)
     up = main_edge(wave, True, low_before, on_level, rise)
     down = main_edge(wave, False, low_after, on_level, fall)
@@ -309,6 +359,9 @@ def measure(wave, vin, iload, mode):
         figures["margin_db"], _ = spectral_margin(wave, vin, t1090, down.t50 - up.t50, SPECTRUM_BAND)
     else:
         figures["margin_hf_db"], _ = spectral_margin(wave, vin, t1090, down.t50 - up.t50, SPECTRUM_BAND_HF)
+    if gate:
+        figures["gate_lift_rise_pct"], figures["gate_land_rise_pct"] = gate_at_lift_and_landing(wave, up)
+        figures["gate_lift_fall_pct"], figures["gate_land_fall_pct"] = gate_at_lift_and_landing(wave, down)
     return figures, reasons, notes
 
 
@@ -328,6 +381,10 @@ def main(argv=None):
     parser.add_argument("--vin", type=float, help="default: $SIGNOFF_VIN")
     parser.add_argument("--iload", type=float, help="default: $SIGNOFF_ILOAD")
     parser.add_argument("--start", type=float, default=50e-9, help="start of the period in s")
+    parser.add_argument("--edges-as", metavar="NAME",
+                        help="also print the rise and the fall time, each as NAME (a row that holds both edges)")
+    parser.add_argument("--gate", action="store_true",
+                        help=f"read the gate current {GATE_PROBE} from the last column and print the gate_* figures")
     args = parser.parse_args(argv)
     try:
         path = args.file or os.path.join(os.environ["SIGNOFF_DIR"], "node.txt")
@@ -337,19 +394,19 @@ def main(argv=None):
         print(f"nodewave: missing input {error}", file=sys.stderr)
         return 2
     try:
-        wave = one_period(wave_from_file(path, COLUMNS), args.start)
+        wave = one_period(wave_from_file(path, GATE_COLUMNS if args.gate else COLUMNS), args.start)
     except WaveError as error:
         print(f"nodewave: {error}", file=sys.stderr)
         return 1
     try:
         try:
-            figures, reasons, notes = measure(wave, vin, iload, args.mode)
+            figures, reasons, notes = measure(wave, vin, iload, args.mode, args.gate)
         except WaveError:
             # A period without both main edges is a faulty period; the edge figures stay unmeasured.
             faults, reasons, notes = period_faults(wave, vin)
             figures = {"edge_faults": faults}
             notes = notes + ["every figure but edge_faults, since the main edges are not both there"]
-    except WaveError as error:
+    except (WaveError, GateError) as error:
         print(f"nodewave: {error}", file=sys.stderr)
         return 1
     for reason in reasons:
@@ -358,6 +415,10 @@ def main(argv=None):
         print(f"nodewave: not measured: {note}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if args.edges_as:
+        for name in ("rise_ns", "fall_ns"):
+            if name in figures:
+                print(f"{args.edges_as} = {figures[name]:.6g}")
     return 0
 
 

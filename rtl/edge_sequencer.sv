@@ -3,28 +3,33 @@
 // tie-up, discharge, tie-down and low-side engage. Because an edge outruns the
 // synchronised phase, the comparators also set a chain of set-reset flags that
 // switch the segment enables directly, and the machine follows and clears them.
-// The normal-charge code steps up when the node leaves the diode level and down
-// again at mid-edge, so the gate current rises and falls like a bell.
+// On the rise the normal charge starts with the approach, eases back once the node
+// lifts off and holds up to the triode entry. On the fall it starts largest and
+// tapers in two steps before the diode level.
 
 `timescale 1ns / 1ps
 
 module edge_sequencer #(
-    parameter logic [4:0] PRE_CODE_SLOW = 5'd12,
-    parameter logic [4:0] PRE_CODE_FAST = 5'd24,
-    parameter logic [4:0] NORM1_SLOW    = 5'd12,
-    parameter logic [4:0] NORM1_FAST    = 5'd24,
-    parameter logic [4:0] LIFT_SLOW     = 5'd24,
-    parameter logic [4:0] LIFT_FAST     = 5'd31,
-    parameter logic [4:0] NORM2_SLOW    = 5'd14,
-    parameter logic [4:0] NORM2_FAST    = 5'd24,
-    parameter logic [4:0] NORM3_SLOW    = 5'd0,
-    parameter logic [4:0] NORM3_FAST    = 5'd0,
+    // A later code of an edge only drops bits of the one before, because the
+    // drop-out of a normal segment is fast and its turn-on is slewed.
+    parameter logic [4:0] PRE_CODE_SLOW = 5'd31,
+    parameter logic [4:0] PRE_CODE_FAST = 5'd31,
+    parameter logic [4:0] NORM1_SLOW    = 5'd10,
+    parameter logic [4:0] NORM1_FAST    = 5'd22,
+    parameter logic [4:0] LIFT_SLOW     = 5'd8,
+    parameter logic [4:0] LIFT_FAST     = 5'd18,
+    parameter logic [4:0] NORM2_SLOW    = 5'd8,
+    parameter logic [4:0] NORM2_FAST    = 5'd16,
+    parameter logic [4:0] NORM3_SLOW    = 5'd8,
+    parameter logic [4:0] NORM3_FAST    = 5'd16,
     parameter logic [4:0] PREOFF_SLOW   = 5'd12,
     parameter logic [4:0] PREOFF_FAST   = 5'd24,
-    parameter logic [4:0] NORM4_SLOW    = 5'd13,
-    parameter logic [4:0] NORM4_FAST    = 5'd26,
-    parameter logic [4:0] NORM5_SLOW    = 5'd5,
-    parameter logic [4:0] NORM5_FAST    = 5'd10,
+    parameter logic [4:0] NORM4_SLOW    = 5'd15,
+    parameter logic [4:0] NORM4_FAST    = 5'd28,
+    parameter logic [4:0] NORM5_SLOW    = 5'd13,
+    parameter logic [4:0] NORM5_FAST    = 5'd24,
+    parameter logic [4:0] NORM6_SLOW    = 5'd5,
+    parameter logic [4:0] NORM6_FAST    = 5'd8,
     parameter int RELEASE_TIMEOUT   = 8,
     parameter int PRECHARGE_TIMEOUT = 6,
     parameter int CHARGE_TIMEOUT    = 6,
@@ -37,7 +42,9 @@ module edge_sequencer #(
     input  logic       pwm,
     input  logic       fast,
     input  logic       sw_neg,
+    input  logic       above_low,
     input  logic       above_mid,
+    input  logic       above_high,
     input  logic       above_top,
     input  logic       gl_below,
     input  logic       gl_above,
@@ -92,22 +99,30 @@ module edge_sequencer #(
     assign falling     = in_pre_dis | in_norm_dis;
 
     // Edge progress flags
-    logic ls_off, lift, mid_up, top_up, mid_down, neg_down;
-    logic set_ls_off, set_lift, set_mid_up, set_top_up, set_mid_down, set_neg_down;
-    logic past_ls_off, past_mid_up, past_top_up, past_mid_down, past_neg_down;
+    logic ls_off, lift, mid_up, high_up, top_up, mid_down, low_down, neg_down;
+    logic set_ls_off, set_lift, set_mid_up, set_high_up, set_top_up;
+    logic set_mid_down, set_low_down, set_neg_down;
+    logic past_ls_off, past_mid_up, past_high_up, past_top_up;
+    logic past_mid_down, past_low_down, past_neg_down;
 
     // A timed-out phase counts as if its flag had been set
     assign past_ls_off   = (ls_off & in_release) | in_pre | in_norm | in_tie_up;
     assign past_mid_up   = (mid_up & rising) | in_norm | in_tie_up;
+    assign past_high_up  = (high_up & rising) | in_tie_up;
     assign past_top_up   = (top_up & rising) | in_tie_up;
     assign past_mid_down = (mid_down & falling) | in_norm_dis;
+    assign past_low_down = low_down & falling;
     assign past_neg_down = neg_down & falling;
 
+    // The fall steps at above_high and above_mid, the rise at above_low
+    // (lift-off), above_mid, above_high and the triode detector (above_top).
     assign set_ls_off   = in_release & (gl_below | (sw_neg & neg_armed));
-    assign set_lift     = past_ls_off & ~sw_neg;
+    assign set_lift     = past_ls_off & above_low;
     assign set_mid_up   = past_ls_off & above_mid;
+    assign set_high_up  = past_mid_up & above_high;
     assign set_top_up   = past_mid_up & above_top;
-    assign set_mid_down = in_pre_dis & ~above_mid;
+    assign set_mid_down = in_pre_dis & ~above_high;
+    assign set_low_down = past_mid_down & ~above_mid;
     assign set_neg_down = past_mid_down & sw_neg;
 
     sequencer_flag ls_off_flag (
@@ -116,10 +131,14 @@ module edge_sequencer #(
         .clk, .set(set_lift), .clear(~rising | ~rst_n), .flag(lift));
     sequencer_flag mid_up_flag (
         .clk, .set(set_mid_up), .clear(~rising | ~rst_n), .flag(mid_up));
+    sequencer_flag high_up_flag (
+        .clk, .set(set_high_up), .clear(~rising | ~rst_n), .flag(high_up));
     sequencer_flag top_up_flag (
         .clk, .set(set_top_up), .clear(~rising | ~rst_n), .flag(top_up));
     sequencer_flag mid_down_flag (
         .clk, .set(set_mid_down), .clear(~falling | ~rst_n), .flag(mid_down));
+    sequencer_flag low_down_flag (
+        .clk, .set(set_low_down), .clear(~falling | ~rst_n), .flag(low_down));
     sequencer_flag neg_down_flag (
         .clk, .set(set_neg_down), .clear(~falling | ~rst_n), .flag(neg_down));
 
@@ -206,7 +225,7 @@ module edge_sequencer #(
 
     // Codes for this period
     logic [4:0] pre_code, norm1_code, lift_code, norm2_code, norm3_code;
-    logic [4:0] preoff_code, norm4_code, norm5_code;
+    logic [4:0] preoff_code, norm4_code, norm5_code, norm6_code;
 
     assign pre_code    = fast_q ? PRE_CODE_FAST : PRE_CODE_SLOW;
     assign norm1_code  = fast_q ? NORM1_FAST : NORM1_SLOW;
@@ -216,28 +235,31 @@ module edge_sequencer #(
     assign preoff_code = fast_q ? PREOFF_FAST : PREOFF_SLOW;
     assign norm4_code  = fast_q ? NORM4_FAST : NORM4_SLOW;
     assign norm5_code  = fast_q ? NORM5_FAST : NORM5_SLOW;
+    assign norm6_code  = fast_q ? NORM6_FAST : NORM6_SLOW;
 
     // Rising edge enables
-    logic charge_start, charge_lift, charge_mid, lifted;
+    logic charge_start, charge_lift, charge_mid, charge_high, lifted;
 
     // A lift flag left from a timed-out phase must not count, so it is gated by rising too
     assign lifted       = lift & rising;
     assign charge_start = past_ls_off & ~lifted & ~past_mid_up;
     assign charge_lift  = past_ls_off & lifted & ~past_mid_up;
-    assign charge_mid   = past_mid_up & ~past_top_up;
+    assign charge_mid   = past_mid_up & ~past_high_up & ~past_top_up;
+    assign charge_high  = past_high_up | past_top_up;
 
     assign pre_on    = (charge_start | charge_lift) ? pre_code : 5'd0;
     assign norm_on   = ({5{charge_start}} & norm1_code)
                      | ({5{charge_lift}} & lift_code)
                      | ({5{charge_mid}} & norm2_code)
-                     | ({5{past_top_up}} & norm3_code);
+                     | ({5{charge_high}} & norm3_code);
     assign hs_tie_on = past_top_up;
 
     // Falling edge enables
     assign pre_off     = in_pre_dis ? preoff_code : 5'd0;
     assign pre_dump    = past_mid_down;
     assign norm_off    = ({5{in_pre_dis & ~mid_down}} & norm4_code)
-                       | ({5{past_mid_down}} & norm5_code);
+                       | ({5{past_mid_down & ~past_low_down}} & norm5_code)
+                       | ({5{past_low_down}} & norm6_code);
     assign hs_pre_arm  = in_tie_up | falling;
     assign hs_norm_arm = in_tie_up | falling;
     assign hs_tie_off  = phase[0] | phase[7] | phase[8] | (in_release & ~ls_off) | past_neg_down;

@@ -32,7 +32,7 @@ vrst rst_n 0 pwl(0 0 {release} 0 {release + 0.1n} {vdd} {tstart + 60n} {vdd} {ts
 
 .include sequencer.spice
 .include ../circuits/edge_driver.spice
-xseq vdd 0 clk rst_n pwm fast sw_neg above_mid above_top gl_below gl_above gh_high
+xseq vdd 0 clk rst_n pwm fast sw_neg above_low above_mid above_high above_top gl_below gl_above gh_high
 + pre_on0 pre_on1 pre_on2 pre_on3 pre_on4 norm_on0 norm_on1 norm_on2 norm_on3 norm_on4
 + pre_off0 pre_off1 pre_off2 pre_off3 pre_off4 norm_off0 norm_off1 norm_off2 norm_off3 norm_off4
 + pre_dump hs_tie_on hs_pre_arm hs_norm_arm hs_tie_off ls_tie_on ls_slow_on ls_slow_off ls_hold mid_fast
@@ -41,7 +41,7 @@ xdut pvin avin sw pgnd 0 vdd iref
 + pre_on0 pre_on1 pre_on2 pre_on3 pre_on4 norm_on0 norm_on1 norm_on2 norm_on3 norm_on4
 + pre_off0 pre_off1 pre_off2 pre_off3 pre_off4 norm_off0 norm_off1 norm_off2 norm_off3 norm_off4
 + pre_dump hs_tie_on hs_pre_arm hs_norm_arm hs_tie_off ls_tie_on ls_slow_on ls_slow_off ls_hold mid_fast
-+ sw_neg above_mid above_top gl_below gl_above gh_high
++ sw_neg above_low above_mid above_high above_top gl_below gl_above gh_high
 + edge_driver
 vpgnd pgnd 0 0
 
@@ -51,6 +51,11 @@ rfilter lr vout {rlout}
 cfilter vout_c 0 {cout}
 rfilter_esr vout vout_c 5m
 rload vout 0 {vout/iload}
+
+* Solver
+* With KLU the run at ss_hot and 5.0 V stopped at 2.5 us with "timestep too small". The default
+* sparse solver runs it, so this deck sets it back after the common options.
+.options sparse
 
 .control
 set wr_vecnames

@@ -1,6 +1,6 @@
 * Edge sequencer in d_cosim, with kit cells at its pins
 
-.subckt sequencer VDD GND CLK RST_N PWM FAST SW_NEG ABOVE_MID ABOVE_TOP GL_BELOW GL_ABOVE GH_HIGH PRE_ON0 PRE_ON1 PRE_ON2 PRE_ON3 PRE_ON4 NORM_ON0 NORM_ON1 NORM_ON2 NORM_ON3 NORM_ON4 PRE_OFF0 PRE_OFF1 PRE_OFF2 PRE_OFF3 PRE_OFF4 NORM_OFF0 NORM_OFF1 NORM_OFF2 NORM_OFF3 NORM_OFF4 PRE_DUMP HS_TIE_ON HS_PRE_ARM HS_NORM_ARM HS_TIE_OFF LS_TIE_ON LS_SLOW_ON LS_SLOW_OFF LS_HOLD MID_FAST
+.subckt sequencer VDD GND CLK RST_N PWM FAST SW_NEG ABOVE_LOW ABOVE_MID ABOVE_HIGH ABOVE_TOP GL_BELOW GL_ABOVE GH_HIGH PRE_ON0 PRE_ON1 PRE_ON2 PRE_ON3 PRE_ON4 NORM_ON0 NORM_ON1 NORM_ON2 NORM_ON3 NORM_ON4 PRE_OFF0 PRE_OFF1 PRE_OFF2 PRE_OFF3 PRE_OFF4 NORM_OFF0 NORM_OFF1 NORM_OFF2 NORM_OFF3 NORM_OFF4 PRE_DUMP HS_TIE_ON HS_PRE_ARM HS_NORM_ARM HS_TIE_OFF LS_TIE_ON LS_SLOW_ON LS_SLOW_OFF LS_HOLD MID_FAST
 
 * Clock and commands
 xbuf_clk CLK GND GND VDD VDD clk_buf sky130_fd_sc_hd__buf_2
@@ -10,7 +10,9 @@ xbuf_fast FAST GND GND VDD VDD fast_buf sky130_fd_sc_hd__buf_2
 
 * Comparator and detector loads, undone in the Verilog shell
 xinv_sw_neg SW_NEG GND GND VDD VDD sw_neg_inv sky130_fd_sc_hd__inv_1
+xinv_above_low ABOVE_LOW GND GND VDD VDD above_low_inv sky130_fd_sc_hd__inv_1
 xinv_above_mid ABOVE_MID GND GND VDD VDD above_mid_inv sky130_fd_sc_hd__inv_1
+xinv_above_high ABOVE_HIGH GND GND VDD VDD above_high_inv sky130_fd_sc_hd__inv_1
 xinv_above_top ABOVE_TOP GND GND VDD VDD above_top_inv sky130_fd_sc_hd__inv_1
 xinv_gl_below GL_BELOW GND GND VDD VDD gl_below_inv sky130_fd_sc_hd__inv_1
 xinv_gl_above GL_ABOVE GND GND VDD VDD gl_above_inv sky130_fd_sc_hd__inv_1
@@ -18,14 +20,14 @@ xinv_gh_high GH_HIGH GND GND VDD VDD gh_high_inv sky130_fd_sc_hd__inv_1
 
 * Logic
 ain_bridge
-+ [clk_buf rst_n_buf pwm_buf fast_buf sw_neg_inv above_mid_inv
-+ above_top_inv gl_below_inv gl_above_inv gh_high_inv]
-+ [clk_d rst_n_d pwm_d fast_d sw_neg_d above_mid_d
-+ above_top_d gl_below_d gl_above_d gh_high_d]
++ [clk_buf rst_n_buf pwm_buf fast_buf sw_neg_inv above_low_inv above_mid_inv
++ above_high_inv above_top_inv gl_below_inv gl_above_inv gh_high_inv]
++ [clk_d rst_n_d pwm_d fast_d sw_neg_d above_low_d above_mid_d
++ above_high_d above_top_d gl_below_d gl_above_d gh_high_d]
 + in_bridge
 asequencer
-+ [clk_d rst_n_d pwm_d fast_d sw_neg_d above_mid_d
-+ above_top_d gl_below_d gl_above_d gh_high_d]
++ [clk_d rst_n_d pwm_d fast_d sw_neg_d above_low_d above_mid_d
++ above_high_d above_top_d gl_below_d gl_above_d gh_high_d]
 + [pre_on0_d pre_on1_d pre_on2_d pre_on3_d pre_on4_d norm_on0_d
 + norm_on1_d norm_on2_d norm_on3_d norm_on4_d pre_off0_d pre_off1_d
 + pre_off2_d pre_off3_d pre_off4_d norm_off0_d norm_off1_d norm_off2_d
@@ -93,7 +95,9 @@ cw_rst_n RST_N GND 5f
 cw_pwm PWM GND 5f
 cw_fast FAST GND 5f
 cw_sw_neg SW_NEG GND 5f
+cw_above_low ABOVE_LOW GND 5f
 cw_above_mid ABOVE_MID GND 5f
+cw_above_high ABOVE_HIGH GND 5f
 cw_above_top ABOVE_TOP GND 5f
 cw_gl_below GL_BELOW GND 5f
 cw_gl_above GL_ABOVE GND 5f

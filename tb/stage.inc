@@ -1,4 +1,5 @@
 * Stage testbench body: supplies, filter, load, sequencer and the driver
+* The deck that includes it adds its own control block.
 
 * Defaults for a run by hand; signoff sets the corner's own after these
 .param vin=4.0 iload=0.3 vdd=1.8 tlogic_ns=0.4
@@ -48,7 +49,7 @@ vrst rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
 * Sequencer and driver
 .include sequencer.spice
 .include ../circuits/edge_driver.spice
-xseq vdd 0 clk rst_n pwm fast sw_neg above_mid above_top gl_below gl_above gh_high
+xseq vdd 0 clk rst_n pwm fast sw_neg above_low above_mid above_high above_top gl_below gl_above gh_high
 + pre_on0 pre_on1 pre_on2 pre_on3 pre_on4 norm_on0 norm_on1 norm_on2 norm_on3 norm_on4
 + pre_off0 pre_off1 pre_off2 pre_off3 pre_off4 norm_off0 norm_off1 norm_off2 norm_off3 norm_off4
 + pre_dump hs_tie_on hs_pre_arm hs_norm_arm hs_tie_off ls_tie_on ls_slow_on ls_slow_off ls_hold mid_fast
@@ -57,7 +58,7 @@ xdut pvin avin sw pgnd 0 vdd iref
 + pre_on0 pre_on1 pre_on2 pre_on3 pre_on4 norm_on0 norm_on1 norm_on2 norm_on3 norm_on4
 + pre_off0 pre_off1 pre_off2 pre_off3 pre_off4 norm_off0 norm_off1 norm_off2 norm_off3 norm_off4
 + pre_dump hs_tie_on hs_pre_arm hs_norm_arm hs_tie_off ls_tie_on ls_slow_on ls_slow_off ls_hold mid_fast
-+ sw_neg above_mid above_top gl_below gl_above gh_high
++ sw_neg above_low above_mid above_high above_top gl_below gl_above gh_high
 + edge_driver
 vpgnd pgnd 0 0
 
@@ -74,34 +75,3 @@ rload vout 0 {vout/iload}
 * Ron probe: one unit of the high side, fully on, 0.1 V across
 xron_probe ron_drain 0 vin_source vin_source sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=14.5 pd=62.9 ps=62.9
 vron_probe ron_drain 0 {vin - 0.1}
-
-.control
-set wr_vecnames
-set wr_singlescale
-
-* One analysis only: the co-simulated sequencer cannot be loaded twice in a run.
-save v(sw) i(vpvin) i(vpgnd) v(xdut.gl) v(xdut.gh) v(pwm) v(avin) i(vavin) v(vdd) i(vvdd)
-+ v(ron_node) v(duty_node) v(istart_node) i(lfilter)
-* Gate currents by segment, for the plots
-save @m.xdut.xcore.xseg.xmthl.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xdut.xcore.xseg.xmnc0.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xcore.xseg.xmnc1.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xcore.xseg.xmnc2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xcore.xseg.xmnc3.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xcore.xseg.xmnc4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xties.xmtu.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xcore.xseg.xmthh.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xcore.xseg.xmdno.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xdut.xties.xmtd.msky130_fd_pr__pfet_g5v0d10v5[id]
-tran 10p 305n 0 10p
-let pre_charge = @m.xdut.xcore.xseg.xmthl.msky130_fd_pr__pfet_g5v0d10v5[id]
-let normal_charge = @m.xdut.xcore.xseg.xmnc0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xcore.xseg.xmnc1.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ + @m.xdut.xcore.xseg.xmnc2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xcore.xseg.xmnc3.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ + @m.xdut.xcore.xseg.xmnc4.msky130_fd_pr__nfet_g5v0d10v5[id]
-let tie_up = @m.xdut.xties.xmtu.msky130_fd_pr__nfet_g5v0d10v5[id]
-let pre_discharge = @m.xdut.xcore.xseg.xmthh.msky130_fd_pr__nfet_g5v0d10v5[id]
-let normal_discharge = @m.xdut.xcore.xseg.xmdno.msky130_fd_pr__pfet_g5v0d10v5[id]
-let tie_down = @m.xdut.xties.xmtd.msky130_fd_pr__pfet_g5v0d10v5[id]
-let ron_ohm = v(ron_node)[0]
-let duty = v(duty_node)[0]
-let inductor_start_error_ma = 1000*(i(lfilter)[0] - v(istart_node)[0])
-print ron_ohm duty inductor_start_error_ma
-wrdata node.txt v(sw) i(vpvin) i(vpgnd) v(xdut.gl) v(pwm) v(avin) i(vavin) v(vdd) i(vvdd)
-wrdata segments.txt v(sw) v(xdut.gh) v(xdut.gl) pre_charge normal_charge tie_up pre_discharge normal_discharge tie_down
-.endc

@@ -1,4 +1,5 @@
 Fast-mode stage, one steady-state period at 4 MHz
 .param fast=1
 .include stage.inc
+.include stage_run.inc
 .end

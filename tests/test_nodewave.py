@@ -110,6 +110,24 @@ def test_command_prints_figures(tmp_path):
     assert "rise_ns = 6" in done.stdout and "margin_db = " in done.stdout
 
 
+def test_edges_as_prints_rise_and_fall_under_one_name(tmp_path):
+    path = tmp_path / "node.txt"
+    signals.write(path, signals.node_period(rise_ns=5.0, fall_ns=7.0))
+    done = run_cli(str(path), "--mode", "slow", "--vin", "4.0", "--iload", "0.3", "--edges-as", "edge_ns")
+    assert done.returncode == 0, done.stderr
+    edges = sorted(float(line.split(" = ")[1]) for line in done.stdout.splitlines() if line.startswith("edge_ns = "))
+    assert edges == pytest.approx([5.0, 7.0], abs=0.05)
+
+
+def test_edges_as_prints_nothing_without_the_main_edges(tmp_path):
+    path = tmp_path / "node.txt"
+    flat = signals.node_period()
+    flat["v(sw)"] = np.full_like(flat["v(sw)"], -0.05)
+    signals.write(path, flat)
+    done = run_cli(str(path), "--mode", "slow", "--vin", "4.0", "--iload", "0.3", "--edges-as", "edge_ns")
+    assert "edge_ns = " not in done.stdout
+
+
 @pytest.mark.parametrize("name", ["does_not_exist.txt", "empty_node.txt", "garbled_node.txt"])
 def test_bad_input_fails_with_a_message(name):
     done = run_cli(str(CASES / name), "--mode", "slow", "--vin", "4.0", "--iload", "0.3")
@@ -186,3 +204,78 @@ def test_good_edges_without_a_pwm_pulse_fail(tmp_path):
     done = run_cli(str(path), "--mode", "slow", "--vin", "4.0", "--iload", "0.3")
     assert done.returncode != 0
     assert "PWM pulse" in done.stderr
+
+
+# Gate current at lift-off and landing (--gate): rise lift, rise landing, fall lift, fall landing,
+# all different so that a swap of the edges or of lift-off and landing shows.
+GATE_SHARES = (0.2, 0.4, 0.6, 0.15)
+GATE_FIGURES = ("gate_lift_rise_pct", "gate_land_rise_pct", "gate_lift_fall_pct", "gate_land_fall_pct")
+
+
+def write_gate(tmp_path, columns):
+    path = tmp_path / "node.txt"
+    signals.write(path, columns)
+    return path
+
+
+def printed(stdout):
+    return {name: float(value) for name, _, value in (line.partition(" = ") for line in stdout.splitlines()) if value}
+
+
+@pytest.mark.parametrize("options", [{}, {"rise_ns": 5.0, "fall_ns": 7.0}, {"kind": "trapezoid"}])
+def test_gate_current_at_lift_off_and_landing(tmp_path, options):
+    columns = signals.gated_period(GATE_SHARES, pre_charge=2.0, **options)
+    done = run_cli(str(write_gate(tmp_path, columns)), "--mode", "slow", "--vin", "4.0", "--iload", "0.3", "--gate")
+    assert done.returncode == 0, done.stderr
+    found = printed(done.stdout)
+    for name, share in zip(GATE_FIGURES, GATE_SHARES):
+        assert found[name] == pytest.approx(100 * share, rel=0.05), name
+
+
+def test_gate_figures_are_only_printed_with_gate(tmp_path):
+    columns = signals.node_period()
+    done = run_cli(str(write_gate(tmp_path, columns)), "--mode", "slow", "--vin", "4.0", "--iload", "0.3")
+    assert done.returncode == 0, done.stderr
+    assert "gate_" not in done.stdout
+
+
+@pytest.mark.parametrize("mode, options", [("slow", {"low": -0.7, "rise_ns": 5.0, "fall_ns": 7.0}),
+                                           ("fast", {"low": -0.4, "rise_ns": 3.0, "fall_ns": 3.5, "kind": "trapezoid"})])
+def test_old_figures_are_unchanged(tmp_path, mode, options):
+    # nodewave_*_before_gate.txt is what nodewave printed for these signals before --gate existed.
+    before = (CASES / f"nodewave_{mode}_before_gate.txt").read_text()
+    plain = run_cli(str(write_gate(tmp_path, signals.node_period(**options))), "--mode", mode, "--vin", "4.0", "--iload", "0.3")
+    assert plain.returncode == 0, plain.stderr
+    assert plain.stdout == before
+    gated_path = tmp_path / "gated.txt"
+    signals.write(gated_path, signals.gated_period(GATE_SHARES, **options))
+    gated = run_cli(str(gated_path), "--mode", mode, "--vin", "4.0", "--iload", "0.3", "--gate")
+    assert gated.returncode == 0, gated.stderr
+    assert [line for line in gated.stdout.splitlines() if not line.startswith("gate_")] == before.splitlines()
+    assert set(GATE_FIGURES) <= set(printed(gated.stdout))
+
+
+def test_gate_without_its_column_fails(tmp_path):
+    done = run_cli(str(write_gate(tmp_path, signals.node_period())), "--mode", "slow", "--vin", "4.0", "--iload", "0.3", "--gate")
+    assert done.returncode != 0
+    assert "vgate_probe" in done.stderr and "gate_" not in done.stdout
+
+
+@pytest.mark.parametrize("garbled", ["nan", "inf", "-inf", "4.1e-3?"])
+def test_garbled_gate_current_fails(tmp_path, garbled):
+    path = write_gate(tmp_path, signals.gated_period(GATE_SHARES))
+    lines = path.read_text().splitlines()
+    row = len(lines) // 2
+    lines[row] = " ".join(lines[row].split()[:-1] + [garbled])
+    path.write_text("\n".join(lines) + "\n")
+    done = run_cli(str(path), "--mode", "slow", "--vin", "4.0", "--iload", "0.3", "--gate")
+    assert done.returncode != 0
+    assert "nodewave:" in done.stderr and "gate_" not in done.stdout
+
+
+def test_no_gate_current_fails_rather_than_printing_zero(tmp_path):
+    columns = signals.gated_period(GATE_SHARES)
+    columns[signals.GATE] = np.zeros_like(columns["time"])
+    done = run_cli(str(write_gate(tmp_path, columns)), "--mode", "slow", "--vin", "4.0", "--iload", "0.3", "--gate")
+    assert done.returncode != 0
+    assert "no gate current" in done.stderr

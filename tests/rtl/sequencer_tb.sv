@@ -6,17 +6,8 @@ module sequencer_tb;
     localparam real CLK_PERIOD = 1000.0 / 256.0;
     localparam real STEP = 0.05;
 
-    localparam logic [4:0] PRE_CODE_SLOW = 5'd12, PRE_CODE_FAST = 5'd24;
-    localparam logic [4:0] NORM1_SLOW = 5'd12, NORM1_FAST = 5'd24;
-    localparam logic [4:0] LIFT_SLOW = 5'd24, LIFT_FAST = 5'd31;
-    localparam logic [4:0] NORM2_SLOW = 5'd14, NORM2_FAST = 5'd24;
-    localparam logic [4:0] NORM3_SLOW = 5'd0, NORM3_FAST = 5'd0;
-    localparam logic [4:0] PREOFF_SLOW = 5'd12, PREOFF_FAST = 5'd24;
-    localparam logic [4:0] NORM4_SLOW = 5'd13, NORM4_FAST = 5'd26;
-    localparam logic [4:0] NORM5_SLOW = 5'd5, NORM5_FAST = 5'd10;
-
     logic clk = 1'b0, rst_n, pwm = 1'b0, fast = 1'b0;
-    logic sw_neg, above_mid, above_top, gl_below, gl_above, gh_high;
+    logic sw_neg, above_low, above_mid, above_high, above_top, gl_below, gl_above, gh_high;
     logic [4:0] pre_on, norm_on, pre_off, norm_off;
     logic pre_dump, hs_tie_on, hs_pre_arm, hs_norm_arm, hs_tie_off;
     logic ls_tie_on, ls_slow_on, ls_slow_off, ls_hold, mid_fast;
@@ -29,7 +20,8 @@ module sequencer_tb;
     // Levels are normalised: gh and gl run from 0 to 1 (gh = 1 is the PMOS
     // off), and the node from the diode level (-0.15) to VIN (1).
     real gh = 1.0, gl = 1.0, node = -0.02;
-    logic stuck_top = 1'b0, force_neg = 1'b0, mute_release = 1'b0, hold_gh_low = 1'b0;
+    logic stuck_top = 1'b0, stuck_low = 1'b0, force_neg = 1'b0, mute_release = 1'b0;
+    logic hold_gh_low = 1'b0;
 
     wire hs_drive = (|pre_on) | (|norm_on) | hs_tie_on;
     wire hs_discharge = ((|pre_off) & ~pre_dump) | (|norm_off) | hs_tie_off;
@@ -74,13 +66,17 @@ module sequencer_tb;
         if (gl < 0.0) gl = 0.0;
     end
 
-    // Comparators and detectors, 0.5 ns each
-    assign #0.5 sw_neg    = ((node < -0.08) || force_neg) && !mute_release;
-    assign #0.5 above_mid = node > 0.5;
-    assign #0.5 above_top = (node > 0.8) && !stuck_top;
-    assign #0.5 gl_below  = (gl < 0.17) && !mute_release;
-    assign #0.5 gl_above  = gl > 0.8;
-    assign #0.5 gh_high   = (gh > 0.9) && !hold_gh_low;
+    // Comparators and detectors, 0.5 ns each. above_low is the lift-off
+    // detector at 12% of VIN, above_high sits at 80% and above_top is the
+    // triode detector, near 90% of the on level.
+    assign #0.5 sw_neg     = ((node < -0.08) || force_neg) && !mute_release;
+    assign #0.5 above_low  = (node > 0.12) && !stuck_low;
+    assign #0.5 above_mid  = node > 0.5;
+    assign #0.5 above_high = node > 0.8;
+    assign #0.5 above_top  = (node > 0.9) && !stuck_top;
+    assign #0.5 gl_below   = (gl < 0.17) && !mute_release;
+    assign #0.5 gl_above   = gl > 0.8;
+    assign #0.5 gh_high    = (gh > 0.9) && !hold_gh_low;
 
     // Failure and unknown-output bookkeeping
     int failures = 0;
@@ -114,7 +110,8 @@ module sequencer_tb;
         return (mode === 1'b1) ? fast_code : slow_code;
     endfunction
 
-    `define CODE(name) pick(mid_fast, name``_SLOW, name``_FAST)
+    // The codes are the DUT's own parameters, so that the bench follows the RTL.
+    `define CODE(name) pick(mid_fast, dut.name``_SLOW, dut.name``_FAST)
 
     // Invariants, each counted once as it starts. The short wait skips
     // zero-width glitches while the one-hot phase changes.
@@ -129,7 +126,7 @@ module sequencer_tb;
                        && (norm_on != `CODE(NORM3));
     wire bad_preoff_code = (pre_off != 5'd0) && (pre_off != `CODE(PREOFF));
     wire bad_normoff_code = (norm_off != 5'd0) && (norm_off != `CODE(NORM4))
-                          && (norm_off != `CODE(NORM5));
+                          && (norm_off != `CODE(NORM5)) && (norm_off != `CODE(NORM6));
 
     always @(posedge bad_overlap) #0.01 if (checking && bad_overlap) fail("low-side drive with high-side on-drive");
     always @(posedge bad_gh_fight) #0.01 if (checking && bad_gh_fight) fail("hs_tie_off with high-side on-drive");
@@ -140,6 +137,19 @@ module sequencer_tb;
     always @(posedge bad_norm_code) #0.01 if (checking && bad_norm_code) fail($sformatf("norm_on code %0d", norm_on));
     always @(posedge bad_preoff_code) #0.01 if (checking && bad_preoff_code) fail($sformatf("pre_off code %0d", pre_off));
     always @(posedge bad_normoff_code) #0.01 if (checking && bad_normoff_code) fail($sformatf("norm_off code %0d", norm_off));
+
+    // Within an edge a later normal code may only drop bits of the one before,
+    // because a segment drops out fast and turns on slewed. Sampled every step,
+    // which also skips the zero-width glitches; a zero code ends the edge.
+    always #(STEP) begin : code_order
+        static logic [4:0] last_on = 5'd0, last_off = 5'd0;
+        if (checking && last_on != 5'd0 && norm_on != 5'd0 && (norm_on & ~last_on) != 5'd0)
+            fail($sformatf("norm_on added bits from %0d to %0d", last_on, norm_on));
+        if (checking && last_off != 5'd0 && norm_off != 5'd0 && (norm_off & ~last_off) != 5'd0)
+            fail($sformatf("norm_off added bits from %0d to %0d", last_off, norm_off));
+        last_on = norm_on;
+        last_off = norm_off;
+    end
 
     // Waits on a condition with a deadline in ns
     `define WAIT_FOR(condition, limit, message) \
@@ -176,17 +186,38 @@ module sequencer_tb;
         `EXPECT(gl_below || sw_neg, "pre-charge before the low side was reported off")
         `EXPECT(mid_fast === mode, "mid_fast does not follow FAST")
         `EXPECT(pre_on == `CODE(PRE_CODE), "wrong pre-charge code")
-        `EXPECT(norm_on == (sw_neg ? `CODE(NORM1) : `CODE(LIFT)), "wrong phase 1 normal code")
+        `EXPECT(norm_on == (above_low ? `CODE(LIFT) : `CODE(NORM1)), "wrong phase 1 normal code")
         `EXPECT(!hs_tie_off && ls_hold && !ls_slow_off, "low side not held at charge start")
 
+        // Leaving the diode level is not yet lift-off: NORM1 holds up to above_low
         `WAIT_FOR(!sw_neg, 20.0, "node never left the diode level")
         #0.2;
-        `EXPECT(above_mid || norm_on == `CODE(LIFT), "normal code not stepped up at lift-off")
+        `EXPECT(above_low || above_mid || norm_on == `CODE(NORM1), "normal code stepped before above_low")
+
+        if (!stuck_low) begin
+            `WAIT_FOR(above_low, 20.0, "node never lifted off")
+            #0.2;
+            `EXPECT(above_mid || norm_on == `CODE(LIFT), "normal code not stepped to LIFT at above_low")
+            `EXPECT(above_mid || pre_on == `CODE(PRE_CODE), "pre-charge dropped before above_mid")
+        end else begin
+            `WAIT_FOR(node > 0.3, 20.0, "node never passed 0.3 with above_low stuck")
+            `EXPECT(norm_on == `CODE(NORM1) && pre_on == `CODE(PRE_CODE),
+                    "charge codes left NORM1 without above_low")
+        end
 
         `WAIT_FOR(above_mid, 20.0, "node never passed mid")
         #0.2;
         `EXPECT(pre_on == 5'd0, "pre-charge not dropped at above_mid")
-        `EXPECT(norm_on == `CODE(NORM2), "wrong phase 2 normal code")
+        `EXPECT(above_high || norm_on == `CODE(NORM2), "wrong phase 2 normal code")
+        `EXPECT(above_top || !hs_tie_on, "tie-up before above_top")
+
+        `WAIT_FOR(above_high, 20.0, "node never passed high")
+        #0.2;
+        `EXPECT(norm_on == `CODE(NORM3), "normal code not stepped to NORM3 at above_high")
+        // NORM3 may equal NORM2, so the step is also read from the DUT's select
+        `EXPECT(dut.charge_high, "NORM3 not selected at above_high")
+        `EXPECT(pre_on == 5'd0, "pre-charge back on above mid")
+        `EXPECT(above_top || !hs_tie_on, "tie-up at above_high, before above_top")
 
         if (!top_stuck) begin
             `WAIT_FOR(above_top, 20.0, "node never passed top")
@@ -210,11 +241,18 @@ module sequencer_tb;
         `WAIT_FOR(pre_off != 5'd0, 2 * CLK_PERIOD, "pre-discharge never enabled")
         `EXPECT(!hs_tie_on && pre_on == 5'd0 && norm_on == 5'd0, "charge left on in phase 4")
         `EXPECT(norm_off == `CODE(NORM4), "wrong phase 4 normal code")
+        `EXPECT(pre_off == `CODE(PREOFF) && !pre_dump, "pre-discharge not on at PWM low")
+
+        `WAIT_FOR(!above_high, 30.0, "node never fell through high")
+        #0.2;
+        `EXPECT(pre_dump, "pre-discharge not dumped at above_high low")
+        `EXPECT(!above_mid || norm_off == `CODE(NORM5), "wrong phase 5 normal code")
+        `EXPECT(!hs_tie_off, "tie-down before the diode level")
 
         `WAIT_FOR(!above_mid, 30.0, "node never fell through mid")
         #0.2;
-        `EXPECT(pre_dump, "pre-discharge not dumped at above_mid low")
-        `EXPECT(norm_off == `CODE(NORM5), "wrong phase 5 normal code")
+        `EXPECT(pre_dump, "pre-discharge back on below mid")
+        `EXPECT(norm_off == `CODE(NORM6), "normal code not stepped to NORM6 at above_mid low")
         `EXPECT(!hs_tie_off, "tie-down before the diode level")
 
         `WAIT_FOR(sw_neg, 30.0, "node never reached the diode level")
@@ -278,6 +316,16 @@ module sequencer_tb;
         fall(150.0);
         stuck_top = 1'b0;
 
+        // Lift-off detector stuck low: NORM1 holds up to above_mid, then NORM2
+        $display("case: above_low stuck low");
+        stuck_low = 1'b1;
+        start = $realtime;
+        rise(1'b0, 1'b0);
+        `EXPECT(!above_low, "above_low not held low")
+        wait_until(start + 100.0);
+        fall(150.0);
+        stuck_low = 1'b0;
+
         // R8, reset pulse in tie-up with PWM still high
         $display("case: reset pulse in tie-up");
         start = $realtime;
@@ -318,6 +366,11 @@ module sequencer_tb;
             #(STEP);
         end
         `WAIT_FOR(pre_on != 5'd0, 1.0, "release did not end on gl_below")
+        // Lift-off comes from above_low alone, so a stuck sw_neg keeps NORM1 until then
+        `EXPECT(norm_on == `CODE(NORM1), "phase 1 code not NORM1 with sw_neg high")
+        `WAIT_FOR(above_low, 20.0, "node never lifted off with sw_neg high")
+        #0.2;
+        `EXPECT(norm_on == `CODE(LIFT), "no LIFT at above_low with sw_neg high")
         force_neg = 1'b0;
         `WAIT_FOR(hs_tie_on, start + 60.0 - $realtime, "no tie-up after a late release")
         wait_until(start + 100.0);

@@ -1,0 +1,5 @@
+Fast-mode stage, one steady-state period at 4 MHz, with the gate current of each segment
+.param fast=1
+.include stage.inc
+.include stage_demo.inc
+.end

@@ -2,7 +2,7 @@
 
 espalier-edge drives the power switches of a 4 MHz buck converter in SKY130 so that the switching node follows an error-function edge instead of a ramp. The input is 3.0 to 5.0 V, the logic supply 1.8 V, and a pin selects 6 ns or 3 ns edges. In slow mode the node's harmonics from 200 to 500 MHz are meant to sit at least 10 dB under those of a trapezoid with the same 10 to 90% time.
 
-The edge is shaped in feed-forward. Binary current segments pull the high-side PMOS gate (GH) through its Miller plateau, and each segment is switched through an RC-slewed cascode, so the gate current and with it the node slope rise and fall like a bell. A throttled pre-charge brings GH to the plateau, a small normal-charge current lets the node leave the diode level, the normal-charge steps up when a comparator sees the node leave and steps down at mid-edge, and a slewed tie-up lands it. The falling edge mirrors this with pre-discharge and normal-discharge sources from AVIN. The low-side gate (GL) has its own slow segments, which round the body-diode steps before and after each edge.
+The edge is shaped by binary current segments that pull the high-side PMOS gate (GH) through its Miller plateau, each switched through an RC-slewed cascode, so the gate current and with it the node slope rise and fall like a bell. Before a rising edge a coarse pre-charge, throttled at a plateau replica, brings GH near the plateau, and a fine approach then pulls GH with the error between the valley current (sensed in a unit of the low side while it conducts and held) and a sense of the switch current, so the approach stops just short of lift-off at every load. The normal charge takes the node from there, steps down once the node lifts off (`above_low`) and holds to the triode entry, where a detector of the node against GH starts the slewed tie-up. The falling edge starts with its largest discharge code and steps down at 80% and 40% of VIN before `sw_neg` calls the tie-down. The low-side gate (GL) has its own slow segments, which round the body-diode steps before and after each edge.
 
 ## Block diagram
 
@@ -10,50 +10,65 @@ The edge is shaped in feed-forward. Binary current segments pull the high-side P
  VIN 3.0-5.0 V ──┬──────────────── PVIN ──────────┐
  (AVIN, PVIN)    │                                 │ high side, pfet_g5v0d10v5 x120
  IREF 10 uA ──> vin_bias ──IHS∝VIN──> hs_core ──GH─┤
-                 │                  (hs_segments,  ├──── SW ──> 1 uH ──> VOUT (10 uF)
-                 │                 arm shifters)   │
+                 │      (drawn: hs_segments, fine  ├──── SW ──> 1 uH ──> VOUT (10 uF)
+                 │       approach, triode detector,│
+                 │       arm shifters) <── IVAL ── valley_sense <── SW, GL
                  └──ILS──> ls_segments ─────GL─────┤ low side, nfet_g5v0d10v5 x60
                               ▲        ▲           │
  CLK, PWM, FAST, RST_N ──> edge_sequencer (SystemVerilog, d_cosim in the benches)
                               ▲  enables, codes
-       sw_neg, above_mid, above_top <── node_comparator x3 <── sense_divider <── SW, AVIN
-       gl_below, gl_above, gh_high  <── dead_time <── GH, GL
-       tie_switches (GH and GL ties, bleeders), level_shifter x3 for the AVIN-side ties
+   sw_neg, above_low, above_mid, above_high <── node_comparator x4 <── sense_divider <── SW, AVIN
+   above_top <── triode detector in hs_core
+   gl_below, gl_above, gh_high <── dead_time <── GH, GL
+   tie_switches (GH and GL ties, bleeders), level_shifter x3 for the AVIN-side ties
 ```
 
 ## Results
 
-All figures below come from the schematic (no block is drawn yet), simulated in ngspice with the sequencer in the loop. They were made on 2026-12-19 with `signoff sim signoff/driver.toml BENCH --corner CORNER`, one bench at one corner, over the conditions that each row names (VIN 3.0 and 5.0 V, load 200 and 400 mA, corners tt, ss_hot, ss_cold and ff_cold), and `make check` repeats them in `signoff run`, whose full table lands in `build/signoff/driver/spec/table.md`. The worst value over corners and conditions is given. At tt, 4.0 V and 300 mA (`make demo`, schematic) the slow edges take 6.4 ns (rise) and 6.7 ns (fall) with shape errors of 5.1% and 3.3% and a spectral margin of 1.1 dB, and the fast edges take 2.6 and 3.5 ns.
+The gating figures below come from `make check` on 2026-12-20, that is `signoff run signoff/driver.toml` on the schematic (the drawn core's extraction is simulated only by `signoff/hs_core.toml`, see below), with the sequencer in the loop, over the conditions that each row names (VIN 3.0 and 5.0 V, load 200 and 400 mA, corners tt, ss_hot, ss_cold and ff_cold, five fixed-seed mismatch samples at tt). The worst value over corners and conditions is given, and the tt range where it helps. The full table lands in `build/signoff/driver/spec/table.md`. At tt, 4.0 V and 300 mA (`make demo`, schematic) the slow edges take 4.41 ns (rise) and 5.97 ns (fall) with shape errors of 1.97% and 2.79% and a spectral margin of 3.4 dB, and the fast edges take 4.35 and 3.32 ns.
 
 ![Slow-mode edges and gate currents by segment](doc/stage_slow_tt.png)
 
-The plot above comes from `make demo` (schematic, tt, 4.0 V, 300 mA, slow mode). The lower panels show the current that each segment puts into GH. The node leaves the diode level with the phase-1 normal current already flowing, which is the slope step that costs the spectral margin.
+The plot above comes from `make demo` (schematic, tt, 4.0 V, 300 mA, slow mode). The lower panels show the current that each segment puts into GH. The coarse pre-charge and the fine approach bring GH to the plateau, the normal charge carries the edge at about 3 mA, and the tie-up lands it. The gate current at lift-off is still 40 to 70% of the edge's peak at tt (`gate_lift_rise_pct`, printed by every stage run), which is the slope step that holds the spectral margin near 3 dB.
 
-| Row | Limit | Worst | Where (corner, VIN, load) | Status |
+| Row | Limit | Worst (schematic) | Where (corner, VIN, load) | Status |
 |---|---|---|---|---|
 | Slow mode switches at typical (`function_typical`) | 0 faulty periods | 0 | tt, all four | met |
 | Slow mode switches at every corner (`function_slow`) | 0 | 0 | every corner | met |
-| Fast mode switches at every corner (`function_fast`) | 0 | 0 | every corner | met |
-| Slow rise, 10 to 90% (`edge_slow_rise`) | 4.2 to 7.8 ns | 2.07 ns (range 2.07 to 8.05) | ff_cold, 5.0 V, 200 mA | missed |
-| Slow fall (`edge_slow_fall`) | 4.2 to 7.8 ns | 9.74 ns (range 5.05 to 9.74) | ss_hot, 3.0 V, 400 mA | missed |
-| Fast rise (`edge_fast_rise`) | 2.1 to 3.9 ns | 6.53 and 1.60 ns | ss_cold and ff_cold, 5.0 V, 200 mA | missed |
-| Fast fall (`edge_fast_fall`) | 2.1 to 3.9 ns | 5.30 ns (range 2.58 to 5.30) | ss_hot, 3.0 V, 400 mA | missed |
-| Slow rise against erf (`shape_slow_rise`) | at most 1.5% of VIN | 7.6% (best 2.3%) | ss_cold, 5.0 V, 200 mA | missed |
-| Slow fall against erf (`shape_slow_fall`) | at most 1.5% of VIN | 4.7% (best 2.2%) | ss_hot, 3.0 V, 400 mA | missed |
-| Slow-mode margin under the trapezoid, 200 to 500 MHz (`spectrum_slow`) | at least 10 dB | -2.3 dB (best 3.7 dB) | ss_cold, 5.0 V, 200 mA | missed |
-| Shoot-through, slow and fast (`shoot_slow`, `shoot_fast`) | at most 2% of Iload x T | 0.011% | ss_hot, 5.0 V, 200 mA | met |
-| Driver power, slow and fast (`power_slow`, `power_fast`) | at most 25 mW | 9.7 and 10.4 mW | tt, 5.0 V, 300 mA | met |
+| Fast mode switches at every corner (`function_fast`) | 0 | 1 | ss_cold, 5.0 V, 200 mA | missed |
+| Slow rise, 10 to 90% (`edge_slow_rise`) | 4.2 to 7.8 ns | 3.09 and 12.4 ns (tt 3.80 to 4.85) | ff_cold 3.0 V and ss_cold 5.0 V, 200 mA | missed |
+| Slow fall (`edge_slow_fall`) | 4.2 to 7.8 ns | 8.86 ns (tt 5.19 to 6.81) | ss_hot, 3.0 V, 400 mA | missed |
+| Fast rise (`edge_fast_rise`) | 2.1 to 3.9 ns | 1.73 and 20.4 ns (tt 3.60 to 4.91) | ff_cold 3.0 V and ss_cold 5.0 V, 200 mA | missed |
+| Fast fall (`edge_fast_fall`) | 2.1 to 3.9 ns | 5.38 ns (tt 2.80 to 3.98) | ss_hot, 3.0 V, 400 mA | missed |
+| Slow rise against erf (`shape_slow_rise`) | at most 1.5% of VIN | 5.78% (tt 1.63 to 2.95%) | ss_cold, 3.0 V, 200 mA | missed |
+| Slow fall against erf (`shape_slow_fall`) | at most 1.5% of VIN | 4.20% (tt 2.08 to 3.11%) | ff_cold, 3.0 V, 400 mA | missed |
+| Slow-mode margin under the trapezoid, 200 to 500 MHz (`spectrum_slow`) | at least 10 dB | 0.94 dB (tt 1.98 to 4.44 dB) | ff_cold, 3.0 V, 400 mA (1) | missed |
+| Shoot-through, slow and fast (`shoot_slow`, `shoot_fast`) | at most 2% of Iload x T | 0.027% | ss_hot, 3.0 V, 400 mA | met |
+| Driver power, slow and fast (`power_slow`, `power_fast`) | at most 25 mW | 10.2 and 11.1 mW | tt, 5.0 V, 300 mA | met |
 | Bias loop phase margin (`bias_stability`) | at least 45 deg | 84 deg | ff_cold, 3.0 V | met |
-| High-side current during power-up, both supply orders (`startup_hold_off`) | at most 1000 uA | 228 uA | ss_cold, 5.0 V | met |
-| First periods after power-up and a reset pulse in tie-up (`startup_first_cycle`) | 0 | 0 | every corner | met |
-| Fast-mode margin, 400 to 1000 MHz (`spectrum_fast_hf`, stretch) | at least 10 dB | -1.4 dB | ss_cold, 5.0 V, 200 mA | missed, gates nothing |
-| Switches at a 1.8 V output, 3.0 V, 400 mA (`function_vout_top`, project row) | 0 | 1 | ss_hot and ss_cold | missed |
+| High-side current during power-up, both supply orders (`startup_hold_off`) | at most 1000 uA | 215 uA (2) | ss_cold, 5.0 V | met |
+| First periods after power-up and a reset pulse in tie-up (`startup_first_cycle`) | 0 | 2 | ss_cold, 5.0 V | missed |
+| Fast-mode margin, 400 to 1000 MHz (`spectrum_fast_hf`, stretch) | at least 10 dB | -5.4 dB (tt 2.3 to 4.1 dB) | ss_cold, 5.0 V, 200 mA | missed, gates nothing |
+| Switches at a 1.8 V output, 3.0 V, 400 mA (`function_vout_top`, project row) | 0 | 1 | ss_hot | missed |
 | Switches at a 1.0 V output, 5.0 V, 200 mA (`function_vout_bottom`, project row) | 0 | 0 | every corner | met |
-| Mismatch, five fixed-seed samples at 3.0 and 5.0 V, 300 mA (`*_mm` rows) | as the rows above | slow rise 2.48 to 6.79 ns, slow fall 5.78 to 7.87 ns, fast rise 1.97 to 2.76 ns, fast fall 3.03 to 4.02 ns, shape 2.1 to 4.9%, margin -13.7 to 2.4 dB, shoot-through under 0.01% | tt | missed but for shoot-through |
+| Switches in each mismatch sample, 3.0 and 5.0 V, 300 mA (`function_mm`, project row) | 0 | 0 | tt, five samples | met |
+| Switches with the sw_neg trip forced 100 mV up or down (`function_neg_offset_high`, `_low`, project rows) | 0 | 0 | tt, all four | met |
+| Mismatch, five fixed-seed samples at 3.0 and 5.0 V, 300 mA (`*_mm` rows) | as the rows above | slow rise 3.95 to 4.87 ns, slow fall 5.22 to 7.17 ns, fast rise 3.50 to 5.30 ns, fast fall 2.95 to 3.83 ns, shape rise 1.41 to 2.86%, shape fall 2.22 to 3.41%, margin 2.2 to 5.7 dB, shoot-through under 0.02% | tt | slow and fast fall and shoot-through met, the rest missed |
+| Slow edges on the extracted core (`core_edge_slow`, `signoff/hs_core.toml`) | 4.2 to 7.8 ns | 3.21 and 15.9 ns (tt 3.97 to 6.89) | ff_cold and ss_cold, 5.0 V, 200 mA | missed |
 | Model against transistors (`model_agreement`) | at most 3 dB | not built | | pending |
 | Sequencer bench, reset test, slack and routing (`sequencer_*`) | | not built | | pending |
 
-Rows that are not met stand in `signoff/pending` with their reasons; design failures and open problems have notes in `doc/failures/`.
+(2) With KLU the power-up run at ss_hot, 5.0 V stopped at 2.5 us with "timestep too small". The power-up deck now uses the sparse solver, with which that run gave 161 uA and no faulty period (`signoff sim`); the other seven figures come from the KLU runs.
+
+(1) That run and six others at ff_cold and ss_cold reached their operating point only through the ramped transient, which leaves the inductor's start current 105 to 333 mA low (see "Operating point reached only through the transient fallback").
+
+On the extracted core, 17 slow-mode and 17 fast-mode stage runs finished before that configuration was dropped from the stage runs for its run time (see "Extracted core too slow for every stage run"). Over tt, ss_hot, ss_cold and ff_cold at 3.0 and 5.0 V, 200 and 400 mA they gave a slow rise of 3.21 to 15.9 ns, a slow fall of 4.53 to 8.97 ns, shape errors of 1.39 to 9.91% (rise) and 1.68 to 4.25% (fall), a spectral margin of -1.1 to 5.3 dB and, at ss_cold, three periods whose rise did not finish within 60 ns.
+
+## The drawn high-side core
+
+![hs_core layout](doc/hs_core_layout.png)
+
+`layout/hs_core.py` draws the high-side core with klayout.db alone: the normal-charge, pre-charge, normal-discharge and pre-discharge arrays with their references in the middle and dummies at the ends, the plateau replicas, the fine approach, the triode detector and the three arm level shifters, with guard rings around the AVIN-side devices and every port labelled on metal in the top cell. `make layout` writes `build/layout/hs_core.gds` (not in git), and `make doc/hs_core_layout.png` the picture above. `signoff run signoff/hs_core.toml` (2026-12-20) finds it free of DRC errors in the kit's KLayout deck and in Magic, matched by netgen (194 devices, 32 ports), 122,170 um² in area with 7.29 pF of extracted wiring capacitance. Its planted fault, one normal-charge unit without its drain vias (`tests/faults/layout_open_unit.patch`), is caught by its LVS. Its one row, `core_edge_slow`, runs the whole slow-mode stage on the extracted core (`core_edges`): the edges take 3.21 to 15.9 ns over the corners (tt 3.97 to 6.89 ns), so it is missed as `edge_slow_rise` is, and at ss_cold, 5.0 V and 400 mA one rise does not finish within 60 ns of PWM high.
 
 ## Using it
 
@@ -61,10 +76,10 @@ Two commands set everything up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make demo` | installs the Python packages, compiles the sequencer, simulates the stage at typical in slow and fast mode, prints the figures and writes `build/demo_slow.png` and `build/demo_fast.png` (node, gates and gate current) |
+| `make demo` | installs the Python packages, compiles the sequencer, draws the high-side core, simulates the stage at typical in slow and fast mode on the schematic, prints the figures and writes `build/demo_slow.png` and `build/demo_fast.png` (node, gates and gate current by segment) |
 | `make check` | the test command: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-The project needs these tools on the machine: `signoff` (the sign-off command; read `signoff help`), ngspice 45 with d_cosim and Icarus's libvvp, Icarus Verilog, Python 3 with numpy, scipy, matplotlib and pytest, and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is what CI accepts until the specification is built. CI runs `.ci/run` in a clean clone with an empty HOME. On 2026-12-20 it took 34 minutes on an 8-core machine (2013 s, of which `signoff run` took 33 minutes) and ended `SIGNOFF OPEN`: every failing row is on the pending list, and the planted fault was caught.
+The project needs these tools on the machine: `signoff` (the sign-off command; read `signoff help`), ngspice 45 with d_cosim and Icarus's libvvp, Icarus Verilog, Magic, Netgen and KLayout (for `signoff/hs_core.toml`), Python 3 with numpy, scipy, matplotlib, pytest and the klayout module, and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is what CI accepts until the specification is built. CI runs `.ci/run` in a clean clone with an empty HOME. On 2026-12-20 the sign-off runs of `make check` took 33 minutes (`signoff/driver.toml`, 104 runs on the schematic) and 16 minutes (`signoff/hs_core.toml`, 16 stage runs on the extracted core) on an 8-core machine. A slow-mode stage run costs about 120 to 230 s of CPU on the schematic and about 400 s on the extracted core, both with KLU and a 50 ps step. In fast mode at tt, 4.0 V and 300 mA a 10 ps step moved the rise and fall by 0.002 ns and the 400 to 1000 MHz margin by 0.013 dB against 50 ps, for 285 s of CPU against 117 s, so the stage runs use 50 ps.
 
 ## Repository
 
@@ -73,7 +88,8 @@ The project needs these tools on the machine: `signoff` (the sign-off command; r
 | `circuits/` | one SPICE subcircuit a block; `edge_driver.spice` is the top level |
 | `rtl/` | `edge_sequencer.sv` |
 | `tb/` | ngspice benches, the d_cosim wrapper of the sequencer (`sequencer.spice`, `cosim/`) |
+| `layout/` | `hs_core.py`, the drawn high-side core |
 | `measure/` | `nodewave.py` (edge time, shape, spectrum, shoot-through, power, edge faults) and `powerup.py` |
 | `signoff/` | sign-off configuration, copies of the locked limits, `pending` |
 | `tests/` | pytest, directed Icarus test of the sequencer (`rtl/`), inputs (`cases/`), planted faults (`faults/`) |
-| `doc/` | design review, failure notes |
+| `doc/` | design review, failure notes, crossed corners of the block benches, layout picture |

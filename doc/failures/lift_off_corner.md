@@ -6,4 +6,6 @@ We first ran the plateau replica as a diode at the equivalent of 0.1 A. At lift-
 
 The plateau still moves about 0.4 V between the lightest and heaviest valley current, so the normal segment finishes a short approach at light load and a long one at heavy load. Measured in `stage_slow` at tt (schematic, `signoff sim`), the slow rise is 2.5 ns at 5.0 V and 200 mA and 8.9 ns at 3.0 V and 400 mA, against 4.2 to 7.8 ns. At light load and 5.0 V the pre-charge and the normal step at lift-off still carry most of the edge.
 
-This is open. A plateau replica biased from the inductor current, sensed in a matched unit of the low side before each rising edge, would stop the pre-charge just above the real plateau and let a small current lift the node at every load.
+A plateau replica biased from the inductor current, sensed in a matched unit of the low side before each rising edge, was the fix proposed here.
+
+The approach now ends on the switch current. valley_sense holds 1/2400 of the valley current while the low side is tied on, and the fine approach compares a copy of it with a 1/1500 sense of the switch current, so it stops near 60% of the valley current at every load. In the sign-off run of 2026-12-20 (schematic) the slow rise at tt spans 3.8 to 4.9 ns over 3.0 to 5.0 V and 200 to 400 mA, and 4.0 to 4.9 ns over the five mismatch samples. The shape and spectrum rows are still missed, see "Gaussian edge: three attempts at the shape and spectrum rows".
