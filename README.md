@@ -79,7 +79,7 @@ Two commands set everything up on a fresh machine:
 | `make demo` | installs the Python packages, compiles the sequencer, draws the high-side core, simulates the stage at typical in slow and fast mode on the schematic, prints the figures and writes `build/demo_slow.png` and `build/demo_fast.png` (node, gates and gate current by segment) |
 | `make check` | the test command: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-The project needs these tools on the machine: `signoff` (the sign-off command; read `signoff help`), ngspice 45 with d_cosim and Icarus's libvvp, Icarus Verilog, Magic, Netgen and KLayout (for `signoff/hs_core.toml`), Python 3 with numpy, scipy, matplotlib, pytest and the klayout module, and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is what CI accepts until the specification is built. CI runs `.ci/run` in a clean clone with an empty HOME. On 2026-12-20 the sign-off runs of `make check` took 33 minutes (`signoff/driver.toml`, 104 runs on the schematic) and 16 minutes (`signoff/hs_core.toml`, 16 stage runs on the extracted core) on an 8-core machine. A slow-mode stage run costs about 120 to 230 s of CPU on the schematic and about 400 s on the extracted core, both with KLU and a 50 ps step. In fast mode at tt, 4.0 V and 300 mA a 10 ps step moved the rise and fall by 0.002 ns and the 400 to 1000 MHz margin by 0.013 dB against 50 ps, for 285 s of CPU against 117 s, so the stage runs use 50 ps.
+The project needs these tools on the machine: `signoff` (the sign-off command; read `signoff help`), ngspice 45 with d_cosim and Icarus's libvvp, Icarus Verilog, Magic, Netgen and KLayout (for `signoff/hs_core.toml`), Python 3 with numpy, scipy, matplotlib, pytest and the klayout module, and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is what CI accepts until the specification is built. CI runs `.ci/run` in a clean clone with an empty HOME. On 2026-12-20 it took 49 minutes on an 8-core machine (2911 s) and ended `SIGNOFF OPEN` for both configurations: every failing row is on the pending list, and both planted faults were caught. In the run before it, the sign-off runs of `make check` took 33 minutes (`signoff/driver.toml`, 104 runs on the schematic) and 16 minutes (`signoff/hs_core.toml`, 16 stage runs on the extracted core) on an 8-core machine. A slow-mode stage run costs about 120 to 230 s of CPU on the schematic and about 400 s on the extracted core, both with KLU and a 50 ps step. In fast mode at tt, 4.0 V and 300 mA a 10 ps step moved the rise and fall by 0.002 ns and the 400 to 1000 MHz margin by 0.013 dB against 50 ps, for 285 s of CPU against 117 s, so the stage runs use 50 ps.
 
 ## Repository
 
