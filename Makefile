@@ -18,7 +18,7 @@ $(BUILD)/rtl/sequencer_cosim.vvp: rtl/edge_sequencer.sv tb/cosim/sequencer_cosim
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-# Drawn high-side core, simulated extracted in every stage run
+# Drawn high-side core, simulated extracted by signoff/hs_core.toml
 layout: $(BUILD)/layout/hs_core.gds
 
 $(BUILD)/layout/hs_core.gds: layout/hs_core.py
