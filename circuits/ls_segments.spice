@@ -1,5 +1,5 @@
 * Low-side gate drive: fast approach, slow segments
-.subckt ls_segments GL AVIN VDD GND ILS NBIAS LS_SLOW_OFF LS_SLOW_ON_G
+.subckt ls_segments GL AVIN VDD GND ILS NBIAS LS_SLOW_OFF LS_FAST_OFF LS_SLOW_ON_G
 
 * Reference diode, ILS = 5 uA/V x AVIN
 XMREF ILS ILS GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -14,7 +14,7 @@ XCSD sdg GND sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Fast approach to the clamp
 * The PMOS throttle stops GL at the replica level, where the low side still carries the largest valley current.
-XMFS fs LS_SLOW_OFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=3 ad=8.7 as=8.7 pd=66 ps=66
+XMFS fs LS_FAST_OFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=3 ad=8.7 as=8.7 pd=66 ps=66
 XMFT fs ctg GL AVIN sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=3 ad=8.7 as=8.7 pd=66 ps=66
 cw_fs fs GND 20f
 
