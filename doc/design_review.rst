@@ -4,7 +4,8 @@ Design review
 The plan of the driver was reviewed before any circuit work by reviewers who had only the
 requirements and the plan. They worked concrete cases through it by hand and with the kit's model
 cards, and reported only faults they could show. The plan was fixed before design started. A second
-set of cases came later from reading the plan again; those are the D rows.
+set of cases came later from reading the plan again and from the circuit's runs; those are the D
+rows.
 
 Severity is "breaks" where a specification row fails as planned, and "risk" where the case shows a
 field failure or a thin margin that no row would catch.
@@ -129,6 +130,15 @@ field failure or a thin margin that no row would catch.
      - Release accepts ``sw_neg`` only if it was low on entry, and otherwise waits for ``gl_below``.
        The stage also runs with the trip forced 100 mV either way at the node.
      - the directed sequencer test; ``function_neg_offset_high`` and ``function_neg_offset_low``
+   * - D6
+     - Every segment slew was an RC section fed straight from a kit ``buf_2``, whose pull-up is
+       4.3 kohm at tt and twice that at ss_cold and 1.62 V, so the slews nearly doubled there. At
+       ss_cold, 5.0 V and 200 mA the fast rise took 20.4 ns and missed the 60 ns from PWM high.
+     - breaks ``function_fast`` and ``startup_first_cycle`` at ss_cold, and edge rows at every corner
+     - An enable driver sets each slew with res_high_po legs behind strong switches, matched to the
+       buffer at typical, and halves the legs' resistance in fast mode. The fast approach of GL
+       takes the logic's edge directly.
+     - ``enable_driver_tb`` at every corner; ``function_fast`` and ``startup_first_cycle`` at ss_cold
    * - R13
      - At 3.0 V and 400 mA the fast approach of GL to a gate-level clamp already needs 0.35 V across
        the low side, so it carries the node to the ``sw_neg`` level before the slow segment starts.
