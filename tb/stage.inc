@@ -75,3 +75,42 @@ rload vout 0 {vout/iload}
 * Ron probe: one unit of the high side, fully on, 0.1 V across
 xron_probe ron_drain 0 vin_source vin_source sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=14.5 pd=62.9 ps=62.9
 vron_probe ron_drain 0 {vin - 0.1}
+
+* Operating point
+* From all nodes at zero, Newton, gmin and source stepping failed at ff_cold and once at ss_cold,
+* mostly in limit cycles on the logic-low nets, and the transient fallback then lost the inductor
+* current and the output level. So the latches and logic nets outside the core start at their levels
+* in reset and the analog nodes near theirs. Nothing inside xcore is set, because the extracted core
+* renames its nets.
+
+* Node comparators: sw_neg high, the rest low
+.nodeset v(sw_neg)={vdd} v(xdut.xcneg.stage2)={vdd} v(xdut.xcneg.out_b)=0
++ v(xdut.xcneg.left)=0.6 v(xdut.xcneg.right)=0.75 v(xdut.xcneg.pbias)={vin - 1.2}
+.nodeset v(above_low)=0 v(xdut.xclow.stage2)=0 v(xdut.xclow.out_b)={vdd}
++ v(xdut.xclow.left)=0.75 v(xdut.xclow.right)=0.6 v(xdut.xclow.pbias)={vin - 1.2}
+.nodeset v(above_mid)=0 v(xdut.xcmid.stage2)=0 v(xdut.xcmid.out_b)={vdd}
++ v(xdut.xcmid.left)=0.75 v(xdut.xcmid.right)=0.6 v(xdut.xcmid.pbias)={vin - 1.2}
+.nodeset v(above_high)=0 v(xdut.xchigh.stage2)=0 v(xdut.xchigh.out_b)={vdd}
++ v(xdut.xchigh.left)=0.75 v(xdut.xchigh.right)=0.6 v(xdut.xchigh.pbias)={vin - 1.2}
+
+* Triode and dead-time detectors, both gates off
+.nodeset v(above_top)=0 v(gl_below)={vdd} v(gl_above)=0 v(gh_high)={vdd} v(xdut.gl)=0
+
+* Tie level shifters: tie-down input high, low-side inputs low
+.nodeset v(xdut.xshift_tie_off.inb)=0 v(xdut.xshift_tie_off.a)=0 v(xdut.xshift_tie_off.b)={vin}
+.nodeset v(xdut.xshift_ls_tie.inb)={vdd} v(xdut.xshift_ls_tie.a)={vin} v(xdut.xshift_ls_tie.b)=0
+.nodeset v(xdut.xshift_ls_slow.inb)={vdd} v(xdut.xshift_ls_slow.a)={vin} v(xdut.xshift_ls_slow.b)=0
+
+* Mid tap select on the slow tap
+.nodeset v(xdut.xdiv.gate_slow)={vin} v(xdut.xdiv.gate_fast)=0
+
+* Input bias loop
+.nodeset v(xdut.nbias)=0.78 v(xdut.xbias.x)={vin/10} v(xdut.xbias.gate)={vin/10 + 0.77}
++ v(xdut.xbias.xcore.b)={vin - 1.4} v(xdut.xbias.xcore.casc)={vin - 1.7} v(xdut.ihs)=1 v(xdut.ils)=1
+
+* Valley sense holding, held gate at its source
+* The held gate has no DC path but junction leakage, so at ff_cold and tt its level in the operating
+* point is set by the simulator's junction conductances (0.85 V at ff_cold). The first sample, which
+* ends as PWM rises, replaces it.
+.nodeset v(xdut.xvalley.h)=0 v(xdut.xvalley.sh)=0 v(xdut.xvalley.s)=0 v(xdut.xvalley.x)=0
++ v(xdut.xvalley.o)=0.7 v(xdut.xvalley.d2)=0.7 v(xdut.xvalley.dh)={vdd - 1} v(xdut.ival)={vin - 1.1}

@@ -60,7 +60,7 @@ The plot above comes from `make demo` (schematic, tt, 4.0 V, 300 mA, slow mode).
 
 (2) With KLU the power-up run at ss_hot, 5.0 V stopped at 2.5 us with "timestep too small". The power-up deck now uses the sparse solver, with which that run gave 161 uA and no faulty period (`signoff sim`); the other seven figures come from the KLU runs.
 
-(1) That run and six others at ff_cold and ss_cold reached their operating point only through the ramped transient, which leaves the inductor's start current 105 to 333 mA low (see "Operating point reached only through the transient fallback").
+(1) That run and six others at ff_cold and ss_cold reached their operating point only through the ramped transient, which leaves the inductor's start current 105 to 333 mA low (see "Operating point reached only through the transient fallback"). The runs behind the worst fast rise (1.73 ns) and the worst slow fall shape (4.20%) above are two of them. The stage benches now reach the DC solution in all seven, and `signoff sim` of those three runs gives 2.40 dB, 3.21 ns and 2.77%. The table still shows the sign-off run.
 
 On the extracted core, 17 slow-mode and 17 fast-mode stage runs finished before that configuration was dropped from the stage runs for its run time (see "Extracted core too slow for every stage run"). Over tt, ss_hot, ss_cold and ff_cold at 3.0 and 5.0 V, 200 and 400 mA they gave a slow rise of 3.21 to 15.9 ns, a slow fall of 4.53 to 8.97 ns, shape errors of 1.39 to 9.91% (rise) and 1.68 to 4.25% (fall), a spectral margin of -1.1 to 5.3 dB and, at ss_cold, three periods whose rise did not finish within 60 ns.
 
