@@ -93,6 +93,12 @@ vron_probe ron_drain 0 {vin - 0.1}
 .nodeset v(above_high)=0 v(xdut.xchigh.stage2)=0 v(xdut.xchigh.out_b)={vdd}
 + v(xdut.xchigh.left)=0.75 v(xdut.xchigh.right)=0.6 v(xdut.xchigh.pbias)={vin - 1.2}
 
+* Node at the diode level
+* Every enable is low in the operating point, so both switches are off and the inductor's start
+* current flows through the low side's body diode. Without this guess one fast run at ff_cold
+* still fell back on the transient.
+.nodeset v(sw)=-0.8
+
 * Triode and dead-time detectors, both gates off
 .nodeset v(above_top)=0 v(gl_below)={vdd} v(gl_above)=0 v(gh_high)={vdd} v(xdut.gl)=0
 
@@ -100,6 +106,20 @@ vron_probe ron_drain 0 {vin - 0.1}
 .nodeset v(xdut.xshift_tie_off.inb)=0 v(xdut.xshift_tie_off.a)=0 v(xdut.xshift_tie_off.b)={vin}
 .nodeset v(xdut.xshift_ls_tie.inb)={vdd} v(xdut.xshift_ls_tie.a)={vin} v(xdut.xshift_ls_tie.b)=0
 .nodeset v(xdut.xshift_ls_slow.inb)={vdd} v(xdut.xshift_ls_slow.a)={vin} v(xdut.xshift_ls_slow.b)=0
+
+* Enable drivers, every enable low
+.nodeset v(xdut.xdrive_pre_on0.mid)={vdd} v(xdut.xdrive_pre_on0.fast_n)={vdd} v(xdut.xdrive_pre_on1.mid)={vdd} v(xdut.xdrive_pre_on1.fast_n)={vdd}
++ v(xdut.xdrive_pre_on2.mid)={vdd} v(xdut.xdrive_pre_on2.fast_n)={vdd} v(xdut.xdrive_pre_on3.mid)={vdd} v(xdut.xdrive_pre_on3.fast_n)={vdd}
++ v(xdut.xdrive_pre_on4.mid)={vdd} v(xdut.xdrive_pre_on4.fast_n)={vdd} v(xdut.xdrive_norm_on0.mid)={vdd} v(xdut.xdrive_norm_on0.fast_n)={vdd}
++ v(xdut.xdrive_norm_on1.mid)={vdd} v(xdut.xdrive_norm_on1.fast_n)={vdd} v(xdut.xdrive_norm_on2.mid)={vdd} v(xdut.xdrive_norm_on2.fast_n)={vdd}
++ v(xdut.xdrive_norm_on3.mid)={vdd} v(xdut.xdrive_norm_on3.fast_n)={vdd} v(xdut.xdrive_norm_on4.mid)={vdd} v(xdut.xdrive_norm_on4.fast_n)={vdd}
++ v(xdut.xdrive_pre_off0.mid)={vdd} v(xdut.xdrive_pre_off0.fast_n)={vdd} v(xdut.xdrive_pre_off1.mid)={vdd} v(xdut.xdrive_pre_off1.fast_n)={vdd}
++ v(xdut.xdrive_pre_off2.mid)={vdd} v(xdut.xdrive_pre_off2.fast_n)={vdd} v(xdut.xdrive_pre_off3.mid)={vdd} v(xdut.xdrive_pre_off3.fast_n)={vdd}
++ v(xdut.xdrive_pre_off4.mid)={vdd} v(xdut.xdrive_pre_off4.fast_n)={vdd} v(xdut.xdrive_norm_off0.mid)={vdd} v(xdut.xdrive_norm_off0.fast_n)={vdd}
++ v(xdut.xdrive_norm_off1.mid)={vdd} v(xdut.xdrive_norm_off1.fast_n)={vdd} v(xdut.xdrive_norm_off2.mid)={vdd} v(xdut.xdrive_norm_off2.fast_n)={vdd}
++ v(xdut.xdrive_norm_off3.mid)={vdd} v(xdut.xdrive_norm_off3.fast_n)={vdd} v(xdut.xdrive_norm_off4.mid)={vdd} v(xdut.xdrive_norm_off4.fast_n)={vdd}
++ v(xdut.xdrive_hs_tie_on.mid)={vdd} v(xdut.xdrive_hs_tie_on.fast_n)={vdd} v(xdut.xdrive_ls_hold.mid)={vdd} v(xdut.xdrive_ls_hold.fast_n)={vdd}
++ v(xdut.xdrive_ls_slow_off.mid)={vdd} v(xdut.xdrive_ls_slow_off.fast_n)={vdd}
 
 * Mid tap select on the slow tap
 .nodeset v(xdut.xdiv.gate_slow)={vin} v(xdut.xdiv.gate_fast)=0

@@ -28,6 +28,8 @@ The stage testbench body now gives Newton a start near the reset state, with `.n
 | Input bias loop | NBIAS, follower gate and source, mirror and cascode, IHS, ILS | near their levels (VIN/10 on the follower source) |
 | Valley sense | held gate and its source, X, the second stage, the cascode node, IVAL | holding, held gate at its source |
 
+The enable drivers came in after these runs. With them, three of the five fast runs at ff_cold (3.0 V 200 mA, 5.0 V 200 mA, 3.0 V 400 mA) fell back on the transient again. Setting each driver's inverter nodes at VDD (every enable is low in the operating point) brought two of them back to DC, and the last one (3.0 V, 200 mA) converged by Newton once the node itself was set at the diode level, where it sits with both switches off.
+
 The ramped transient stays in the control blocks as a last resort. The power-up bench starts with both supplies at 0 V, so its operating point is the trivial one and it needs none of this.
 
 ## Results
