@@ -2,7 +2,7 @@
 
 espalier-edge drives the power switches of a 4 MHz buck converter in SKY130 so that the switching node follows an error-function edge instead of a ramp. The input is 3.0 to 5.0 V, the logic supply 1.8 V, and a pin selects 6 ns or 3 ns edges. In slow mode the node's harmonics from 200 to 500 MHz are meant to sit at least 10 dB under those of a trapezoid with the same 10 to 90% time.
 
-The edge is shaped by binary current segments that pull the high-side PMOS gate (GH) through its Miller plateau, each switched through an RC-slewed cascode, so the gate current and with it the node slope rise and fall like a bell. Before a rising edge a coarse pre-charge, throttled at a plateau replica, brings GH near the plateau, and a fine approach then pulls GH with the error between the valley current (sensed in a unit of the low side while it conducts and held) and a sense of the switch current, so the approach stops just short of lift-off at every load. The normal charge takes the node from there, steps down once the node lifts off (`above_low`) and holds to the triode entry, where a detector of the node against GH starts the slewed tie-up. The falling edge starts with its largest discharge code and steps down at 80% and 40% of VIN before `sw_neg` calls the tie-down. The low-side gate (GL) has its own slow segments, which round the body-diode steps before and after each edge.
+The edge is shaped by binary current segments that pull the high-side PMOS gate (GH) through its Miller plateau, each switched through an RC-slewed cascode, so the gate current and with it the node slope rise and fall like a bell. Before a rising edge a coarse pre-charge, throttled at a plateau replica, brings GH near the plateau, and a fine approach then pulls GH with the error between the valley current (sensed in a unit of the low side while it conducts and held) and a sense of the switch current, so the approach stops just short of lift-off at every load. The normal charge takes the node from there, steps down once the node lifts off (`above_low`) and holds to the triode entry, where a detector of the node against GH starts the slewed tie-up. The falling edge starts with its largest discharge code and steps down at 80% and 40% of VIN before `sw_neg` calls the tie-down. Each slewed enable passes through an enable driver whose res_high_po legs, not the logic's output cells, set the slew, and whose second pair of legs halves every high-side slew in fast mode. The low-side gate (GL) has its own slow segments, which round the body-diode steps before and after each edge.
 
 ## Block diagram
 
@@ -16,7 +16,7 @@ The edge is shaped by binary current segments that pull the high-side PMOS gate 
                  └──ILS──> ls_segments ─────GL─────┤ low side, nfet_g5v0d10v5 x60
                               ▲        ▲           │
  CLK, PWM, FAST, RST_N ──> edge_sequencer (SystemVerilog, d_cosim in the benches)
-                              ▲  enables, codes
+                              ▲  enables, codes ──> enable_driver x23 (slews set by res_high_po)
    sw_neg, above_low, above_mid, above_high <── node_comparator x4 <── sense_divider <── SW, AVIN
    above_top <── triode detector in hs_core
    gl_below, gl_above, gh_high <── dead_time <── GH, GL
