@@ -94,10 +94,10 @@ vron_probe ron_drain 0 {vin - 0.1}
 + v(xdut.xchigh.left)=0.75 v(xdut.xchigh.right)=0.6 v(xdut.xchigh.pbias)={vin - 1.2}
 
 * Node at the diode level
-* Every enable is low in the operating point, so both switches are off, GH sits near AVIN on its
-* bleeder and the inductor's start current flows through the low side's body diode. Without these
-* guesses a fast and a slow run at ff_cold still fell back on the transient.
-.nodeset v(sw)=-0.8 v(xdut.gh)={vin}
+* Every enable is low in the operating point, so both switches are off and the inductor's start
+* current flows through the low side's body diode. Without this guess one fast run at ff_cold
+* still fell back on the transient.
+.nodeset v(sw)=-0.8
 
 * Triode and dead-time detectors, both gates off
 .nodeset v(above_top)=0 v(gl_below)={vdd} v(gl_above)=0 v(gh_high)={vdd} v(xdut.gl)=0

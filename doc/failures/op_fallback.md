@@ -28,7 +28,7 @@ The stage testbench body now gives Newton a start near the reset state, with `.n
 | Input bias loop | NBIAS, follower gate and source, mirror and cascode, IHS, ILS | near their levels (VIN/10 on the follower source) |
 | Valley sense | held gate and its source, X, the second stage, the cascode node, IVAL | holding, held gate at its source |
 
-The enable drivers came in after these runs. With them, three of the five fast runs at ff_cold (3.0 V 200 mA, 5.0 V 200 mA, 3.0 V 400 mA) fell back on the transient again. Setting each driver's inverter nodes at VDD (every enable is low in the operating point) brought two of them back to DC, and the last one (3.0 V, 200 mA) converged by Newton once the node itself was set at the diode level, where it sits with both switches off. A slow run at ff_cold, 3.0 V and 300 mA then still fell back. Its transient solution had GH at 2.81 V with `gh_high` low, while the DC solution has GH at 2.95 V with `gh_high` high, and setting GH at AVIN let Newton find the DC one. With that guess the fast run at 3.0 V and 200 mA fell back once more, and GH set 50 mV under AVIN, a 1 Gohm shunt on every node (`rshunt`) or no guess on GH each lost one of the two runs, so the solution still depends on the start in ways that a guess per net does not settle. This stays open on the pending list with the count of the sign-off run.
+The enable drivers came in after these runs. With them, three of the five fast runs at ff_cold (3.0 V 200 mA, 5.0 V 200 mA, 3.0 V 400 mA) fell back on the transient again. Setting each driver's inverter nodes at VDD (every enable is low in the operating point) brought two of them back to DC, and the last one (3.0 V, 200 mA) converged by Newton once the node itself was set at the diode level, where it sits with both switches off. A guess of AVIN on GH, tried next, let one slow run at ff_cold (3.0 V, 300 mA, not a sign-off condition) reach DC but sent three slow runs at ff_cold back to the transient, and one of those, starting with the inductor 133 mA low, then failed its function (the low side was not driven in the low time). It was taken out again. With the guesses above, all twelve stage runs at ff_cold (both modes, 3.0 and 5.0 V, 200 to 400 mA and the two output-range runs) reached DC by Newton in `signoff sim`. The slow run at 3.0 V and 300 mA still falls back, so the solution still depends on the start in ways that a guess per net does not settle. This stays open on the pending list with the count of the sign-off run.
 
 The ramped transient stays in the control blocks as a last resort. The power-up bench starts with both supplies at 0 V, so its operating point is the trivial one and it needs none of this.
 
