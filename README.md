@@ -25,7 +25,7 @@ The edge is shaped by binary current segments that pull the high-side PMOS gate 
 
 ## Results
 
-The gating figures below come from `make check` on 2026-12-20, that is `signoff run signoff/driver.toml` on the schematic (the drawn core's extraction is simulated only by `signoff/hs_core.toml`, see below), with the sequencer in the loop, over the conditions that each row names (VIN 3.0 and 5.0 V, load 200 and 400 mA, corners tt, ss_hot, ss_cold and ff_cold, five fixed-seed mismatch samples at tt). The worst value over corners and conditions is given, and the tt range where it helps. The full table lands in `build/signoff/driver/spec/table.md`. At tt, 4.0 V and 300 mA (`make demo`, schematic) the slow edges take 4.41 ns (rise) and 5.97 ns (fall) with shape errors of 1.97% and 2.79% and a spectral margin of 3.4 dB, and the fast edges take 4.35 and 3.32 ns.
+The gating figures below come from `make check` on 2026-12-20, that is `signoff run signoff/driver.toml` on the schematic (the drawn core's extraction is simulated only by `signoff/hs_core.toml`, see below), with the sequencer in the loop, over the conditions that each row names (VIN 3.0 and 5.0 V, load 200 and 400 mA, corners tt, ss_hot, ss_cold and ff_cold, five fixed-seed mismatch samples at tt). The worst value over corners and conditions is given, and the tt range where it helps. The full table lands in `build/signoff/driver/spec/table.md`. At tt, 4.0 V and 300 mA (`make demo`, schematic) the slow edges take 4.77 ns (rise) and 6.07 ns (fall) with shape errors of 1.95% and 2.77% and a spectral margin of 3.6 dB, and the fast edges take 3.05 and 3.36 ns.
 
 ![Slow-mode edges and gate currents by segment](doc/stage_slow_tt.png)
 
@@ -35,40 +35,36 @@ The plot above comes from `make demo` (schematic, tt, 4.0 V, 300 mA, slow mode).
 |---|---|---|---|---|
 | Slow mode switches at typical (`function_typical`) | 0 faulty periods | 0 | tt, all four | met |
 | Slow mode switches at every corner (`function_slow`) | 0 | 0 | every corner | met |
-| Fast mode switches at every corner (`function_fast`) | 0 | 1 | ss_cold, 5.0 V, 200 mA | missed |
-| Slow rise, 10 to 90% (`edge_slow_rise`) | 4.2 to 7.8 ns | 3.09 and 12.4 ns (tt 3.80 to 4.85) | ff_cold 3.0 V and ss_cold 5.0 V, 200 mA | missed |
-| Slow fall (`edge_slow_fall`) | 4.2 to 7.8 ns | 8.86 ns (tt 5.19 to 6.81) | ss_hot, 3.0 V, 400 mA | missed |
-| Fast rise (`edge_fast_rise`) | 2.1 to 3.9 ns | 1.73 and 20.4 ns (tt 3.60 to 4.91) | ff_cold 3.0 V and ss_cold 5.0 V, 200 mA | missed |
-| Fast fall (`edge_fast_fall`) | 2.1 to 3.9 ns | 5.38 ns (tt 2.80 to 3.98) | ss_hot, 3.0 V, 400 mA | missed |
-| Slow rise against erf (`shape_slow_rise`) | at most 1.5% of VIN | 5.78% (tt 1.63 to 2.95%) | ss_cold, 3.0 V, 200 mA | missed |
-| Slow fall against erf (`shape_slow_fall`) | at most 1.5% of VIN | 4.20% (tt 2.08 to 3.11%) | ff_cold, 3.0 V, 400 mA | missed |
-| Slow-mode margin under the trapezoid, 200 to 500 MHz (`spectrum_slow`) | at least 10 dB | 0.94 dB (tt 1.98 to 4.44 dB) | ff_cold, 3.0 V, 400 mA (1) | missed |
+| Fast mode switches at every corner (`function_fast`) | 0 | 0 | every corner | met |
+| Slow rise, 10 to 90% (`edge_slow_rise`) | 4.2 to 7.8 ns | 3.22 ns (7.52 ns at ss_cold, tt 4.12 to 5.22) | ff_cold, 3.0 V, 200 mA | missed |
+| Slow fall (`edge_slow_fall`) | 4.2 to 7.8 ns | 9.09 ns (4.45 ns at ff_cold, tt 5.25 to 6.93) | ss_hot, 3.0 V, 400 mA | missed |
+| Fast rise (`edge_fast_rise`) | 2.1 to 3.9 ns | 5.41 ns (2.16 ns at ff_cold, tt 2.60 to 3.30) | ss_cold, 5.0 V, 400 mA | missed |
+| Fast fall (`edge_fast_fall`) | 2.1 to 3.9 ns | 5.16 ns (tt 2.83 to 4.06) | ss_hot, 3.0 V, 400 mA | missed |
+| Slow rise against erf (`shape_slow_rise`) | at most 1.5% of VIN | 4.48% (tt 1.60 to 2.87%) | ss_cold, 3.0 V, 200 mA | missed |
+| Slow fall against erf (`shape_slow_fall`) | at most 1.5% of VIN | 4.12% (tt 2.04 to 3.10%) | ss_hot, 3.0 V, 200 mA | missed |
+| Slow-mode margin under the trapezoid, 200 to 500 MHz (`spectrum_slow`) | at least 10 dB | 1.65 dB (tt 1.68 to 5.59 dB) | ff_cold, 5.0 V, 200 mA | missed |
 | Shoot-through, slow and fast (`shoot_slow`, `shoot_fast`) | at most 2% of Iload x T | 0.027% | ss_hot, 3.0 V, 400 mA | met |
-| Driver power, slow and fast (`power_slow`, `power_fast`) | at most 25 mW | 10.2 and 11.1 mW | tt, 5.0 V, 300 mA | met |
+| Driver power, slow and fast (`power_slow`, `power_fast`) | at most 25 mW | 10.5 and 11.7 mW | tt, 5.0 V, 300 mA | met |
 | Bias loop phase margin (`bias_stability`) | at least 45 deg | 84 deg | ff_cold, 3.0 V | met |
-| High-side current during power-up, both supply orders (`startup_hold_off`) | at most 1000 uA | 215 uA (2) | ss_cold, 5.0 V | met |
-| First periods after power-up and a reset pulse in tie-up (`startup_first_cycle`) | 0 | 2 | ss_cold, 5.0 V | missed |
-| Fast-mode margin, 400 to 1000 MHz (`spectrum_fast_hf`, stretch) | at least 10 dB | -5.4 dB (tt 2.3 to 4.1 dB) | ss_cold, 5.0 V, 200 mA | missed, gates nothing |
+| High-side current during power-up, both supply orders (`startup_hold_off`) | at most 1000 uA | 217 uA | ss_cold, 5.0 V | met |
+| First periods after power-up and a reset pulse in tie-up (`startup_first_cycle`) | 0 | 0 | every corner | met |
+| Fast-mode margin, 400 to 1000 MHz (`spectrum_fast_hf`, stretch) | at least 10 dB | 1.7 dB (tt 2.3 to 4.2 dB) | ss_cold, 3.0 V, 200 mA | missed, gates nothing |
 | Switches at a 1.8 V output, 3.0 V, 400 mA (`function_vout_top`, project row) | 0 | 1 | ss_hot | missed |
 | Switches at a 1.0 V output, 5.0 V, 200 mA (`function_vout_bottom`, project row) | 0 | 0 | every corner | met |
 | Switches in each mismatch sample, 3.0 and 5.0 V, 300 mA (`function_mm`, project row) | 0 | 0 | tt, five samples | met |
 | Switches with the sw_neg trip forced 100 mV up or down (`function_neg_offset_high`, `_low`, project rows) | 0 | 0 | tt, all four | met |
-| Mismatch, five fixed-seed samples at 3.0 and 5.0 V, 300 mA (`*_mm` rows) | as the rows above | slow rise 3.95 to 4.87 ns, slow fall 5.22 to 7.17 ns, fast rise 3.50 to 5.30 ns, fast fall 2.95 to 3.83 ns, shape rise 1.41 to 2.86%, shape fall 2.22 to 3.41%, margin 2.2 to 5.7 dB, shoot-through under 0.02% | tt | slow and fast fall and shoot-through met, the rest missed |
-| Slow edges on the extracted core (`core_edge_slow`, `signoff/hs_core.toml`) | 4.2 to 7.8 ns | 3.21 and 15.9 ns (tt 3.97 to 6.89) | ff_cold and ss_cold, 5.0 V, 200 mA | missed |
+| Mismatch, five fixed-seed samples at 3.0 and 5.0 V, 300 mA (`*_mm` rows) | as the rows above | slow rise 4.33 to 5.27 ns, slow fall 5.34 to 7.06 ns, fast rise 2.62 to 3.23 ns, fast fall 2.98 to 3.72 ns, shape rise 1.48 to 2.61%, shape fall 2.30 to 3.29%, margin 2.8 to 5.7 dB, shoot-through under 0.02% | tt | edge times and shoot-through met, shape and spectrum missed |
+| Slow edges on the extracted core (`core_edge_slow`, `signoff/hs_core.toml`) | 4.2 to 7.8 ns | 3.38 ns and 9.18 ns (tt 4.34 to 7.00) | ff_cold 3.0 V 200 mA (rise), ss_hot 3.0 V 400 mA (fall) | missed |
 | Model against transistors (`model_agreement`) | at most 3 dB | not built | | pending |
 | Sequencer bench, reset test, slack and routing (`sequencer_*`) | | not built | | pending |
 
-(2) With KLU the power-up run at ss_hot, 5.0 V stopped at 2.5 us with "timestep too small". The power-up deck now uses the sparse solver, with which that run gave 161 uA and no faulty period (`signoff sim`); the other seven figures come from the KLU runs.
-
-(1) That run and six others at ff_cold and ss_cold reached their operating point only through the ramped transient, which leaves the inductor's start current 105 to 333 mA low (see "Operating point reached only through the transient fallback"). The runs behind the worst fast rise (1.73 ns) and the worst slow fall shape (4.20%) above are two of them. The stage benches now reach the DC solution in all seven, and `signoff sim` of those three runs gives 2.40 dB, 3.21 ns and 2.77%. The table still shows the sign-off run.
-
-On the extracted core, 17 slow-mode and 17 fast-mode stage runs finished before that configuration was dropped from the stage runs for its run time (see "Extracted core too slow for every stage run"). Over tt, ss_hot, ss_cold and ff_cold at 3.0 and 5.0 V, 200 and 400 mA they gave a slow rise of 3.21 to 15.9 ns, a slow fall of 4.53 to 8.97 ns, shape errors of 1.39 to 9.91% (rise) and 1.68 to 4.25% (fall), a spectral margin of -1.1 to 5.3 dB and, at ss_cold, three periods whose rise did not finish within 60 ns.
+Every stage run of that sign-off run reached its DC operating point, with the inductor and the output at their steady-state start (see "Operating point reached only through the transient fallback").
 
 ## The drawn high-side core
 
 ![hs_core layout](doc/hs_core_layout.png)
 
-`layout/hs_core.py` draws the high-side core with klayout.db alone: the normal-charge, pre-charge, normal-discharge and pre-discharge arrays with their references in the middle and dummies at the ends, the plateau replicas, the fine approach, the triode detector and the three arm level shifters, with guard rings around the AVIN-side devices and every port labelled on metal in the top cell. `make layout` writes `build/layout/hs_core.gds` (not in git), and `make doc/hs_core_layout.png` the picture above. `signoff run signoff/hs_core.toml` (2026-12-20) finds it free of DRC errors in the kit's KLayout deck and in Magic, matched by netgen (194 devices, 32 ports), 122,170 um² in area with 7.29 pF of extracted wiring capacitance. Its planted fault, one normal-charge unit without its drain vias (`tests/faults/layout_open_unit.patch`), is caught by its LVS. Its one row, `core_edge_slow`, runs the whole slow-mode stage on the extracted core (`core_edges`): the edges take 3.21 to 15.9 ns over the corners (tt 3.97 to 6.89 ns), so it is missed as `edge_slow_rise` is, and at ss_cold, 5.0 V and 400 mA one rise does not finish within 60 ns of PWM high.
+`layout/hs_core.py` draws the high-side core with klayout.db alone: the normal-charge, pre-charge, normal-discharge and pre-discharge arrays with their references in the middle and dummies at the ends, the plateau replicas, the fine approach, the triode detector and the three arm level shifters, with guard rings around the AVIN-side devices and every port labelled on metal in the top cell. `make layout` writes `build/layout/hs_core.gds` (not in git), and `make doc/hs_core_layout.png` the picture above. `signoff run signoff/hs_core.toml` (2026-12-20) finds it free of DRC errors in the kit's KLayout deck and in Magic, matched by netgen (194 devices, 32 ports), 122,170 um² in area with 7.29 pF of extracted wiring capacitance. Its planted fault, one normal-charge unit without its drain vias (`tests/faults/layout_open_unit.patch`), is caught by its LVS. Its one row, `core_edge_slow`, runs the whole slow-mode stage on the extracted core (`core_edges`): the edges take 3.38 to 9.18 ns over the corners (tt 4.34 to 7.00 ns) with no faulty period, so it is missed as `edge_slow_rise` and `edge_slow_fall` are.
 
 ## Using it
 
@@ -79,7 +75,7 @@ Two commands set everything up on a fresh machine:
 | `make demo` | installs the Python packages, compiles the sequencer, draws the high-side core, simulates the stage at typical in slow and fast mode on the schematic, prints the figures and writes `build/demo_slow.png` and `build/demo_fast.png` (node, gates and gate current by segment) |
 | `make check` | the test command: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-The project needs these tools on the machine: `signoff` (the sign-off command; read `signoff help`), ngspice 45 with d_cosim and Icarus's libvvp, Icarus Verilog, Magic, Netgen and KLayout (for `signoff/hs_core.toml`), Python 3 with numpy, scipy, matplotlib, pytest and the klayout module, and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is what CI accepts until the specification is built. CI runs `.ci/run` in a clean clone with an empty HOME. On 2026-12-20 it took 49 minutes on an 8-core machine (2911 s) and ended `SIGNOFF OPEN` for both configurations: every failing row is on the pending list, and both planted faults were caught. In the run before it, the sign-off runs of `make check` took 33 minutes (`signoff/driver.toml`, 104 runs on the schematic) and 16 minutes (`signoff/hs_core.toml`, 16 stage runs on the extracted core) on an 8-core machine. A slow-mode stage run costs about 120 to 230 s of CPU on the schematic and about 400 s on the extracted core, both with KLU and a 50 ps step. In fast mode at tt, 4.0 V and 300 mA a 10 ps step moved the rise and fall by 0.002 ns and the 400 to 1000 MHz margin by 0.013 dB against 50 ps, for 285 s of CPU against 117 s, so the stage runs use 50 ps.
+The project needs these tools on the machine: `signoff` (the sign-off command; read `signoff help`), ngspice 45 with d_cosim and Icarus's libvvp, Icarus Verilog, Magic, Netgen and KLayout (for `signoff/hs_core.toml`), Python 3 with numpy, scipy, matplotlib, pytest and the klayout module, and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is what CI accepts until the specification is built. CI runs `.ci/run` in a clean clone with an empty HOME. On 2026-12-20 it took 76 minutes on an 8-core machine (4578 s) while other simulations shared the machine (the run before, on an idle machine, took 49 minutes), and ended `SIGNOFF OPEN` for both configurations: every failing row is on the pending list, and both planted faults were caught. In the run before it, the sign-off runs of `make check` took 33 minutes (`signoff/driver.toml`, 104 runs on the schematic) and 16 minutes (`signoff/hs_core.toml`, 16 stage runs on the extracted core) on an 8-core machine. A slow-mode stage run costs about 120 to 230 s of CPU on the schematic and about 400 s on the extracted core, both with KLU and a 50 ps step. In fast mode at tt, 4.0 V and 300 mA a 10 ps step moved the rise and fall by 0.002 ns and the 400 to 1000 MHz margin by 0.013 dB against 50 ps, for 285 s of CPU against 117 s, so the stage runs use 50 ps.
 
 ## Repository
 
