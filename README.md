@@ -2,7 +2,7 @@
 
 espalier-edge drives the power switches of a 4 MHz buck converter in SKY130 so that the switching node follows an error-function edge instead of a ramp. The input is 3.0 to 5.0 V, the logic supply 1.8 V, and a pin selects 6 ns or 3 ns edges. In slow mode the node's harmonics from 200 to 500 MHz are meant to sit at least 10 dB under those of a trapezoid with the same 10 to 90% time.
 
-The edge is shaped by binary current segments that pull the high-side PMOS gate (GH) through its Miller plateau, each switched through an RC-slewed cascode, so the gate current and with it the node slope rise and fall like a bell. Before a rising edge a coarse pre-charge, throttled at a plateau replica, brings GH near the plateau, and a fine approach then pulls GH with the error between the valley current (sensed in a unit of the low side while it conducts and held) and a sense of the switch current, so the approach stops just short of lift-off at every load. The normal charge takes the node from there, steps down once the node lifts off (`above_low`) and holds to the triode entry, where a detector of the node against GH starts the slewed tie-up. The falling edge starts with its largest discharge code and steps down at 80% and 40% of VIN before `sw_neg` calls the tie-down. Each slewed enable passes through an enable driver whose res_high_po legs, not the logic's output cells, set the slew, and whose second pair of legs halves every high-side slew in fast mode. The low-side gate (GL) has its own slow segments, which round the body-diode steps before and after each edge.
+The edge is shaped by binary current segments that pull the high-side PMOS gate (GH) through its Miller plateau, each switched through an RC-slewed cascode, so the gate current and with it the node slope rise and fall like a bell. Before a rising edge a coarse pre-charge, throttled at a plateau replica, brings GH near the plateau, and a fine approach then pulls GH with the error between the valley current (sensed in a unit of the low side while it conducts and held) and a sense of the switch current, so the approach stops just short of lift-off at every load. The normal charge takes the node from there, steps down once the node lifts off (`above_low`) and holds to the triode entry, where a detector of the node against GH starts the slewed tie-up. At the slow corners that detector may not trip at all (with the switch fully on it stays low at ss_cold, and at ss_hot with a 3.0 V input), and the tie-up then comes from the sequencer's 6-clock charge timeout, so there the clock sets it. The falling edge starts with its largest discharge code and steps down at 80% and 40% of VIN before `sw_neg` calls the tie-down. Each slewed enable passes through an enable driver whose res_high_po legs, not the logic's output cells, set the slew, and whose second pair of legs halves every high-side slew in fast mode. The low-side gate (GL) has its own slow segments, which round the body-diode steps before and after each edge.
 
 ## Block diagram
 
@@ -22,6 +22,8 @@ The edge is shaped by binary current segments that pull the high-side PMOS gate 
    gl_below, gl_above, gh_high <── dead_time <── GH, GL
    tie_switches (GH and GL ties, bleeders), level_shifter x3 for the AVIN-side ties
 ```
+
+CLK runs at 256 MHz, 64 times the PWM frequency and synchronous with it. Every waiting phase of the sequencer ends on a timeout of 6 to 12 cycles of this clock, so the edges depend on it, and the figures in this README hold at 256 MHz only.
 
 ## Results
 
