@@ -105,13 +105,19 @@ XRTHR AVIN thr GND sky130_fd_pr__res_high_po w=0.35 l=10.8
 * rep_low is 1/600 of the power PMOS at 5 uA, just above threshold. rep_high is 1/6000 at
 * 100 uA, that is 0.6 A, over the largest peak current, so the pre-discharge stops before the
 * node can start to fall. The 14 pF on tgl keep the wide throttle's Cgs from kicking its gate.
-XMRA rbias NBIAS GND GND sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Each thin sink sits under a thick cascode with its gate on VDD, so its drain stays under
+* VDD whatever AVIN. At 3.0 V and ss_cold tgl is only 0.6 V, so the cascodes are wide enough to
+* pass their current in triode there.
+XMRA rbias_s NBIAS GND GND sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRAC rbias VDD rbias_s GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR3 rbias rbias AVIN AVIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMR1 rep_low rep_low AVIN AVIN sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMR2 tgl tgl rep_low AVIN sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=29 as=29 pd=220 ps=220
-XMRB tgl NBIAS GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB tgl_s NBIAS GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRBC tgl VDD tgl_s GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR6 rep_high rep_high AVIN AVIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRC rep_high NBIAS GND GND sky130_fd_pr__nfet_01v8 w=22 l=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XMRC rep_high_s NBIAS GND GND sky130_fd_pr__nfet_01v8 w=22 l=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XMRCC rep_high VDD rep_high_s GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMR4 tgh rbias AVIN AVIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMR5 tgh tgh rep_high GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCR1 tgl GND sky130_fd_pr__cap_mim_m3_1 w=60 l=60

@@ -21,7 +21,9 @@ cw_fs fs GND 20f
 * Clamp replica
 * The NMOS replica is 1/6000 of the low side at 80 uA, that is 0.48 A in the switch, 50% over
 * the largest valley current; ctg sits one throttle threshold below it.
-XMCA cbias NBIAS GND GND sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* The thin sinks of this block sit under thick cascodes on VDD, so they never see AVIN.
+XMCA cbias_s NBIAS GND GND sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMCAC cbias VDD cbias_s GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCB cbias cbias AVIN AVIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XMCC clamp cbias AVIN AVIN sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 XMCR clamp clamp GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -31,7 +33,8 @@ XCCT ctg GND sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Slow charge from AVIN, about 2 mA at 4 V
 * Half of this left GL short of AVIN in the middle of the low time at ss_hot and 3.0 V.
-XMSR sr ILS GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR sr_s ILS GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSRC sr VDD sr_s GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMSP sr sr AVIN AVIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XMSO so sr AVIN AVIN sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=4 ad=11.6 as=11.6 pd=84 ps=84
 XMSS GL sog so AVIN sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=4 ad=11.6 as=11.6 pd=84 ps=84
@@ -39,6 +42,8 @@ XRSS LS_SLOW_ON_G sog GND sky130_fd_pr__res_high_po w=1 l=5.5
 XCSS sog AVIN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 cw_sr sr GND 20f
 cw_so so GND 20f
+cw_sr_s sr_s GND 5f
+cw_cbias_s cbias_s GND 5f
 
 cw_gl GL GND 100f
 .ends ls_segments

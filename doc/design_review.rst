@@ -139,6 +139,12 @@ field failure or a thin margin that no row would catch.
        buffer at typical, and halves the legs' resistance in fast mode. The fast approach of GL
        takes the logic's edge directly.
      - ``enable_driver_tb`` at every corner; ``function_fast`` and ``startup_first_cycle`` at ss_cold
+   * - D7
+     - Five thin-oxide bias sinks hang straight from AVIN-side PMOS diodes and carry up to 3.73 V
+       (ss_hot, 5.0 V).
+     - risk (oxide stress, drift of the replicas)
+     - A thick cascode with its gate on VDD under each.
+     - ``thin_oxide_stress``, ``thin_oxide_stress_ff``
    * - R13
      - At 3.0 V and 400 mA the fast approach of GL to a gate-level clamp already needs 0.35 V across
        the low side, so it carries the node to the ``sw_neg`` level before the slow segment starts.

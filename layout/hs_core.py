@@ -74,14 +74,17 @@ SIZES = {
 
     # throttle replicas
     "XMRA": Device("nfet_01v8", 4, 1),
+    "XMRAC": Device("nfet_g5v0d10v5", 4, 0.5),
     "XMR3": Device("pfet_g5v0d10v5", 10, 1),
     "XMR1": Device("pfet_g5v0d10v5", 20, 0.5),
     "XMR2": Device("pfet_g5v0d10v5", 200, 0.5, nf=10),
     "XMRB": Device("nfet_01v8", 1, 1),
+    "XMRBC": Device("nfet_g5v0d10v5", 2, 0.5),
     "XCR1": Device("cap_mim_m3_1", 60, 60),
     "XCR1B": Device("cap_mim_m3_1", 60, 60),
     "XMR6": Device("pfet_g5v0d10v5", 2, 0.5),
     "XMRC": Device("nfet_01v8", 22, 1),
+    "XMRCC": Device("nfet_g5v0d10v5", 20, 0.5),
     "XMR4": Device("pfet_g5v0d10v5", 5, 1),
     "XMR5": Device("nfet_g5v0d10v5", 8, 0.5),
     "XCR2": Device("cap_mim_m3_1", 40, 40),
@@ -1312,12 +1315,13 @@ def halves(layout, name):
 
 def thick_strip(sheet, layout, x0, y0):
     """Thick-oxide devices: the AVIN-side mirrors, throttles and replicas in the AVIN ring above, the thick NMOS
-    (throttle, replica, sense and fine-approach cascodes, triode bias) in a p+ ring below."""
+    (throttle, replica, NBIAS sink, sense and fine-approach cascodes, triode bias) in a p+ ring below."""
     part = lambda name: transistor(layout, name)
     lower = [(part("XMOS"), "gsh", "nb5", "GND"), (part("XMBD"), "nb5", "nb5", "GND"),
              (part("XMTC"), "trd", "VDD", "tr"), (part("XMHE"), "hsd", "fine_arm", "hsn"),
-             (part("XMR5"), "tgh", "tgh", "rep_high"), (part("XMEC"), "GH", "nfg", "nf"),
-             (part("XMTHH"), "pxo", "tgh", "GH")]
+             (part("XMR5"), "tgh", "tgh", "rep_high"), (part("XMRAC"), "rbias", "VDD", "rbias_s"),
+             (part("XMRBC"), "tgl", "VDD", "tgl_s"), (part("XMRCC"), "rep_high", "VDD", "rep_high_s"),
+             (part("XMEC"), "GH", "nfg", "nf"), (part("XMTHH"), "pxo", "tgh", "GH")]
     upper = [(part("XMTS"), "trd", "gsh", "SW"), (part("XMHS"), "hsd", "GH", "AVIN"),
              (part("XMV"), "IVAL", "IVAL", "AVIN"), (part("XMV2"), "err", "IVAL", "AVIN"),
              (part("XMR3"), "rbias", "rbias", "AVIN"), (part("XMR4"), "tgh", "rbias", "AVIN"),
@@ -1327,8 +1331,8 @@ def thick_strip(sheet, layout, x0, y0):
              (part("XMDNP"), "pdn", "pdn", "AVIN"), (halves(layout, "XMDNO"), "GH", "pdn", "AVIN"),
              (part("XMDPA"), "pdp", "pre_arm", "AVIN"), (halves(layout, "XMDPO"), "pxo", "pdp", "AVIN"),
              (part("XMDPP"), "pdp", "pdp", "AVIN"), (halves(layout, "XMDPO"), "pxo", "pdp", "AVIN")]
-    exits = ["GH", "AVIN", "GND", "VDD", "thr", "tgl", "rbias", "rep_high", "tgh", "err", "pdn", "pdp", "norm_arm",
-             "pre_arm", "fine_arm", "gsh", "hsn", "nf", "nfg", "nb5", "tr"]
+    exits = ["GH", "AVIN", "GND", "VDD", "thr", "tgl", "rbias_s", "tgl_s", "rep_high_s", "tgh", "err", "pdn", "pdp",
+             "norm_arm", "pre_arm", "fine_arm", "gsh", "hsn", "nf", "nfg", "nb5", "tr"]
     drawn = strip(sheet, x0, y0, lower, upper, (True, "GND", True, "AVIN"), exits,
                   {"GH": 3.0, "pxo": 2.0, "thr": 1.5})
     for net in ("IVAL", "SW"):
@@ -1341,8 +1345,8 @@ def thin_strip(sheet, layout, x0, y0):
     """Thin-oxide bias and logic: NBIAS sinks, the sense mirror, the fine-approach copy and the triode detector's
     inverters in a p+ ring below, their VDD loads in a VDD ring above."""
     part = lambda name: transistor(layout, name)
-    lower = [(part("XMPB1"), "pbias", "NBIAS", "GND"), (part("XMRA"), "rbias", "NBIAS", "GND"),
-             (part("XMRB"), "tgl", "NBIAS", "GND"), (part("XMRC"), "rep_high", "NBIAS", "GND"),
+    lower = [(part("XMPB1"), "pbias", "NBIAS", "GND"), (part("XMRA"), "rbias_s", "NBIAS", "GND"),
+             (part("XMRB"), "tgl_s", "NBIAS", "GND"), (part("XMRC"), "rep_high_s", "NBIAS", "GND"),
              (part("XMDR"), "err", "NBIAS", "GND"), (part("XMBQ"), "nb5p", "NBIAS", "GND"),
              (part("XMTK"), "tr", "NBIAS", "GND"), (part("XMHD"), "hsn", "hsn", "GND"),
              (part("XMHM"), "err", "hsn", "GND"), (part("XMEE"), "err", "err", "GND"),
@@ -1351,7 +1355,7 @@ def thin_strip(sheet, layout, x0, y0):
     upper = [(part("XMPB2"), "pbias", "pbias", "VDD"), (part("XMPB3"), "ipre", "pbias", "VDD"),
              (part("XMBP"), "nb5p", "nb5p", "VDD"), (part("XMBS"), "nb5", "nb5p", "VDD"),
              (part("XMTP"), "trb", "nb5p", "VDD"), (part("XMIP"), "TOP", "trb", "VDD")]
-    exits = ["GND", "VDD", "rbias", "tgl", "rep_high", "err", "tr", "hsn", "nf", "ipre", "nb5"]
+    exits = ["GND", "VDD", "rbias_s", "tgl_s", "rep_high_s", "err", "tr", "hsn", "nf", "ipre", "nb5"]
     drawn = strip(sheet, x0, y0, lower, upper, (False, "GND", False, "VDD"), exits, gap=0.5)
     for net, half in (("NBIAS", "low"), ("TOP", "high")):
         wire = drawn.tracks[f"{net}:{half}"]

@@ -108,6 +108,18 @@ The last three rows come from bias_loop, the others from vin_bias_tb. At every c
 | gh_high to ls_slow_on (ns) | 11.72 to 12.44 | 12.38 | 12.37 | 11.76 | 12.44 | 11.72 | 11.73 |
 | Drop-out outside the logic (ns) | 0.15 to 0.29 | 0.20 | 0.19 | 0.20 | 0.29 | 0.15 | 0.15 |
 
+### stress_dc
+
+This bench came later, with the thick cascodes under the thin bias sinks ("Thin-oxide bias sinks under AVIN"). It was run on 2026-12-21 at 3.0 and 5.0 V at each crossing, with the locked corners from `signoff sim` of the driver configuration on the same netlists.
+
+| Figure | Locked corners | ss_hot_hv | ss_cold_hv | ff_hot_lv | ss_cold_rclow | ff_cold_rchigh | ff_hot_rlow_chigh |
+|---|---|---|---|---|---|---|---|
+| Largest voltage on a 1.8 V device (V) | 1.62 to 1.98 | 1.98 | 1.98 | 1.62 | 1.62 | 1.98 | 1.98 |
+| Lowest tgl at 3.0 V (V) | 0.584 to 1.262 | 1.258 | **0.582** | **1.483** | 0.584 | 0.805 | **1.479** |
+| Least VDS of the tgl cascode at 3.0 V (mV) | 30 to 660 | 371 | **16** | **773** | 125 | 30 | 479 |
+
+At every crossing the largest voltage on a 1.8 V device equals that corner's VDD, so no thin device sees AVIN. The tgl chain has the least headroom. At ss, -40 C and VDD 1.98 V its cascode is deep in triode with 16 mV across it, and the thin sink below still has 0.57 V.
+
 ## What the crossings show
 
 No block stops working at a crossing. The level shifter, the bias, the valley sense and the sequencer stay inside their budgets, and most of their figures stay inside the locked spread. The level shifter takes at most 0.70 ns against 1.0 ns, the valley sense uses at most 30% of its error budget and settles in 29.3 ns against 40 ns, and the bias follower's gate reaches at most 1.36 V against 1.45 V. The gl_above trip reaches 66.8% of AVIN at ff_hot_rlow_chigh, just inside the 53 to 67% that the dead-time detector is drawn for. Where a figure leaves the locked spread, the cause is a combination that the locked set never makes.
@@ -152,4 +164,4 @@ divider_tb at ff_cold_rchigh also needed the transient fallback for the AC run w
 
 ## Changes
 
-No circuit was changed. comparator_tb got the starting guess for the ladder taps, and the two failure notes named above were brought up to date. The misses above are either open already or need more than a small fix (comparator bias), and the scratch benches used for the diagnosis stay under `build/crossed/`.
+In this round no circuit was changed. comparator_tb got the starting guess for the ladder taps, and the two failure notes named above were brought up to date. The misses above are either open already or need more than a small fix (comparator bias), and the scratch benches used for the diagnosis stay under `build/crossed/`.
