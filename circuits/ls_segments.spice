@@ -21,7 +21,7 @@ cw_fs fs GND 20f
 * Clamp replica
 * The NMOS replica is 1/6000 of the low side at 80 uA, that is 0.48 A in the switch, 50% over
 * the largest valley current; ctg sits one throttle threshold below it.
-* The thin sinks of this block sit under thick cascodes on VDD, so they never see AVIN.
+* The sink under the cbias diode has a thick cascode on VDD, so it never sees AVIN.
 XMCA cbias_s NBIAS GND GND sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMCAC cbias VDD cbias_s GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCB cbias cbias AVIN AVIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
@@ -33,6 +33,7 @@ XCCT ctg GND sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Slow charge from AVIN, about 2 mA at 4 V
 * Half of this left GL short of AVIN in the middle of the low time at ss_hot and 3.0 V.
+* The mirror's sink has a thick cascode on VDD, wide enough for its 150 uA at 5.0 V with VDD at 1.62 V.
 XMSR sr_s ILS GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSRC sr VDD sr_s GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMSP sr sr AVIN AVIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6

@@ -80,8 +80,8 @@ vron_probe ron_drain 0 {vin - 0.1}
 * From all nodes at zero, Newton, gmin and source stepping failed at ff_cold and once at ss_cold,
 * mostly in limit cycles on the logic-low nets, and the transient fallback then lost the inductor
 * current and the output level. So the latches and logic nets outside the core start at their levels
-* in reset and the analog nodes near theirs. Nothing inside xcore is set, because the extracted core
-* renames its nets.
+* in reset and the analog nodes near theirs. Nets inside xcore are set by the deck, because the
+* extracted core names them differently (stage_core_start.inc and core_edges.sp).
 
 * Node comparators: sw_neg high, the rest low
 .nodeset v(sw_neg)={vdd} v(xdut.xcneg.stage2)={vdd} v(xdut.xcneg.out_b)=0

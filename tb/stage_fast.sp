@@ -1,5 +1,6 @@
 Fast-mode stage, one steady-state period at 4 MHz
 .param fast=1
 .include stage.inc
+.include stage_core_start.inc
 .include stage_run.inc
 .end

@@ -1,6 +1,7 @@
 Slow-mode stage with the sw_neg trip moved 100 mV up at the node
 .param fast=0
 .include stage.inc
+.include stage_core_start.inc
 
 * Forced comparator offset
 * REF_NEG sits behind about 100 kohm, so 0.7 uA moves it by 70 mV and the trip at the node by

@@ -17,7 +17,7 @@ Which runs fail is close to chance. Setting only the eight comparator and detect
 
 ## Fix
 
-The stage testbench body now gives Newton a start near the reset state, with `.nodeset` on the nets below. Every run of `stage_slow`, `stage_fast`, `stage_neg_high`, `stage_neg_low`, the demo decks and `core_edges` includes it. No net inside the high-side core is set, because the extracted core renames those nets, and its ports (`above_top`, IVAL, IHS) are set from outside.
+The stage testbench body now gives Newton a start near the reset state, with `.nodeset` on the nets below. Every run of `stage_slow`, `stage_fast`, `stage_neg_high`, `stage_neg_low`, the demo decks and `core_edges` includes it. The core's ports (`above_top`, IVAL, IHS) are set from outside. Inside the core, the extraction names its nets differently (rep_high becomes `xseg_rep_high`), so the decks themselves set three nets of the rep_high replica chain (rep_high, tgh, rbias): `stage_core_start.inc` for the schematic and `core_edges.sp` for the extraction. They were added when the cascodes under the replica sinks sent 6 of the 10 stage runs at ff_cold, and 2 of the 4 extracted runs at ff_cold and 5.0 V, back to the transient. With them every one of the 70 stage runs and the 16 extracted runs solved its operating point by Newton or gmin stepping, in a scratch copy of each run cut short after the operating point.
 
 | Circuit | Nets set | Start level |
 |---|---|---|
