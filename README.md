@@ -27,7 +27,7 @@ CLK runs at 256 MHz, 64 times the PWM frequency and synchronous with it. Every w
 
 ## Results
 
-The gating figures below come from `make check` on 2026-12-20, that is `signoff run signoff/driver.toml` on the schematic (the drawn core's extraction is simulated only by `signoff/hs_core.toml`, see below), with the sequencer in the loop, over the conditions that each row names (VIN 3.0 and 5.0 V, load 200 and 400 mA, corners tt, ss_hot, ss_cold and ff_cold, five fixed-seed mismatch samples at tt). The worst value over corners and conditions is given, and the tt range where it helps. The full table lands in `build/signoff/driver/spec/table.md`. At tt, 4.0 V and 300 mA (`make demo`, schematic) the slow edges take 4.77 ns (rise) and 6.07 ns (fall) with shape errors of 1.95% and 2.77% and a spectral margin of 3.6 dB, and the fast edges take 3.05 and 3.36 ns.
+The gating figures below come from `make check` on 2026-12-21 (clean-clone CI of commit 75c07ad), that is `signoff run signoff/driver.toml` on the schematic (the drawn core's extraction is simulated only by `signoff/hs_core.toml`, see below), with the sequencer in the loop, over the conditions that each row names (VIN 3.0 and 5.0 V, load 200 and 400 mA, corners tt, ss_hot, ss_cold and ff_cold, five fixed-seed mismatch samples at tt). The worst value over corners and conditions is given, and the tt range where it helps. The full table lands in `build/signoff/driver/spec/table.md`. At tt, 4.0 V and 300 mA (`make demo` on 2026-12-21, schematic) the slow edges take 4.76 ns (rise) and 6.07 ns (fall) with shape errors of 1.94% and 2.73% and a spectral margin of 3.3 dB, and the fast edges take 3.04 and 3.38 ns.
 
 ![Slow-mode edges and gate currents by segment](doc/stage_slow_tt.png)
 
@@ -38,35 +38,39 @@ The plot above comes from `make demo` (schematic, tt, 4.0 V, 300 mA, slow mode).
 | Slow mode switches at typical (`function_typical`) | 0 faulty periods | 0 | tt, all four | met |
 | Slow mode switches at every corner (`function_slow`) | 0 | 0 | every corner | met |
 | Fast mode switches at every corner (`function_fast`) | 0 | 0 | every corner | met |
-| Slow rise, 10 to 90% (`edge_slow_rise`) | 4.2 to 7.8 ns | 3.22 ns (7.52 ns at ss_cold, tt 4.12 to 5.22) | ff_cold, 3.0 V, 200 mA | missed |
-| Slow fall (`edge_slow_fall`) | 4.2 to 7.8 ns | 9.09 ns (4.45 ns at ff_cold, tt 5.25 to 6.93) | ss_hot, 3.0 V, 400 mA | missed |
-| Fast rise (`edge_fast_rise`) | 2.1 to 3.9 ns | 5.41 ns (2.16 ns at ff_cold, tt 2.60 to 3.30) | ss_cold, 5.0 V, 400 mA | missed |
-| Fast fall (`edge_fast_fall`) | 2.1 to 3.9 ns | 5.16 ns (tt 2.83 to 4.06) | ss_hot, 3.0 V, 400 mA | missed |
-| Slow rise against erf (`shape_slow_rise`) | at most 1.5% of VIN | 4.48% (tt 1.60 to 2.87%) | ss_cold, 3.0 V, 200 mA | missed |
-| Slow fall against erf (`shape_slow_fall`) | at most 1.5% of VIN | 4.12% (tt 2.04 to 3.10%) | ss_hot, 3.0 V, 200 mA | missed |
-| Slow-mode margin under the trapezoid, 200 to 500 MHz (`spectrum_slow`) | at least 10 dB | 1.65 dB (tt 1.68 to 5.59 dB) | ff_cold, 5.0 V, 200 mA | missed |
+| Slow rise, 10 to 90% (`edge_slow_rise`) | 4.2 to 7.8 ns | 3.22 ns (7.49 ns at ss_cold, tt 4.11 to 5.21) | ff_cold, 3.0 V, 200 mA | missed |
+| Slow fall (`edge_slow_fall`) | 4.2 to 7.8 ns | 9.09 ns (4.41 ns at ff_cold, tt 5.26 to 6.92) | ss_hot, 3.0 V, 400 mA | missed |
+| Fast rise (`edge_fast_rise`) | 2.1 to 3.9 ns | 5.39 ns (2.15 ns at ff_cold, tt 2.59 to 3.29) | ss_cold, 5.0 V, 400 mA | missed |
+| Fast fall (`edge_fast_fall`) | 2.1 to 3.9 ns | 5.18 ns (tt 2.83 to 4.06) | ss_hot, 3.0 V, 400 mA | missed |
+| Slow rise against erf (`shape_slow_rise`) | at most 1.5% of VIN | 4.46% (tt 1.60 to 2.89%) | ss_cold, 3.0 V, 200 mA | missed |
+| Slow fall against erf (`shape_slow_fall`) | at most 1.5% of VIN | 4.12% (tt 1.99 to 3.10%) | ss_hot, 3.0 V, 200 mA | missed |
+| Slow-mode margin under the trapezoid, 200 to 500 MHz (`spectrum_slow`) | at least 10 dB | 1.67 dB (tt 1.93 to 5.26 dB) | ss_hot, 3.0 V, 400 mA | missed |
 | Shoot-through, slow and fast (`shoot_slow`, `shoot_fast`) | at most 2% of Iload x T | 0.027% | ss_hot, 3.0 V, 400 mA | met |
-| Driver power, slow and fast (`power_slow`, `power_fast`) | at most 25 mW | 10.5 and 11.7 mW | tt, 5.0 V, 300 mA | met |
+| Driver power, slow and fast (`power_slow`, `power_fast`) | at most 25 mW | 10.1 and 11.4 mW | tt, 5.0 V, 300 mA | met |
 | Bias loop phase margin (`bias_stability`) | at least 45 deg | 84 deg | ff_cold, 3.0 V | met |
-| High-side current during power-up, both supply orders (`startup_hold_off`) | at most 1000 uA | 217 uA | ss_cold, 5.0 V | met |
+| High-side current during power-up, both supply orders (`startup_hold_off`) | at most 1000 uA | 218 uA | ss_cold, 5.0 V | met |
 | First periods after power-up and a reset pulse in tie-up (`startup_first_cycle`) | 0 | 0 | every corner | met |
-| Fast-mode margin, 400 to 1000 MHz (`spectrum_fast_hf`, stretch) | at least 10 dB | 1.7 dB (tt 2.3 to 4.2 dB) | ss_cold, 3.0 V, 200 mA | missed, gates nothing |
+| Fast-mode margin, 400 to 1000 MHz (`spectrum_fast_hf`, stretch) | at least 10 dB | 1.65 dB (tt 2.25 to 4.61 dB) | ss_cold, 3.0 V, 200 mA | missed, gates nothing |
 | Switches at a 1.8 V output, 3.0 V, 400 mA (`function_vout_top`, project row) | 0 | 1 | ss_hot | missed |
 | Switches at a 1.0 V output, 5.0 V, 200 mA (`function_vout_bottom`, project row) | 0 | 0 | every corner | met |
 | Switches in each mismatch sample, 3.0 and 5.0 V, 300 mA (`function_mm`, project row) | 0 | 0 | tt, five samples | met |
 | Switches with the sw_neg trip forced 100 mV up or down (`function_neg_offset_high`, `_low`, project rows) | 0 | 0 | tt, all four | met |
-| Mismatch, five fixed-seed samples at 3.0 and 5.0 V, 300 mA (`*_mm` rows) | as the rows above | slow rise 4.33 to 5.27 ns, slow fall 5.34 to 7.06 ns, fast rise 2.62 to 3.23 ns, fast fall 2.98 to 3.72 ns, shape rise 1.48 to 2.61%, shape fall 2.30 to 3.29%, margin 2.8 to 5.7 dB, shoot-through under 0.02% | tt | edge times and shoot-through met, shape and spectrum missed |
+| Mismatch, five fixed-seed samples at 3.0 and 5.0 V, 300 mA (`*_mm` rows) | as the rows above | slow rise 4.31 to 5.19 ns, slow fall 5.32 to 7.02 ns, fast rise 2.63 to 3.28 ns, fast fall 3.00 to 3.73 ns, shape rise 1.49 to 2.53%, shape fall 2.32 to 3.28%, margin 2.9 to 5.7 dB, shoot-through under 0.02% | tt | edge times and shoot-through met, shape and spectrum missed |
 | Slow edges on the extracted core (`core_edge_slow`, `signoff/hs_core.toml`) | 4.2 to 7.8 ns | 3.38 ns and 9.18 ns (tt 4.34 to 7.00) | ff_cold 3.0 V 200 mA (rise), ss_hot 3.0 V 400 mA (fall) | missed |
+| Largest voltage on a 1.8 V transistor, idle low and in tie-up, tt, ss_hot and ss_cold (`thin_oxide_stress`, project row) | at most 1.95 V | 1.80 V, the logic supply | tt, 3.0 and 5.0 V | met |
+| The same at ff_cold (`thin_oxide_stress_ff`, project row) | at most 1.95 V | 1.98 V, the logic supply | ff_cold, 3.0 and 5.0 V | missed, VDD itself is 1.98 V there |
 | Model against transistors (`model_agreement`) | at most 3 dB | not built | | pending |
 | Sequencer bench, reset test, slack and routing (`sequencer_*`) | | not built | | pending |
 
 Every stage run of that sign-off run reached its DC operating point, with the inductor and the output at their steady-state start (see "Operating point reached only through the transient fallback").
 
+No 1.8 V transistor of the driver carries more than the logic supply. Each thin current sink whose drain would otherwise follow AVIN (the plateau replicas, the pre-charge throttle bias, the clamp replica and the slow-charge mirror) sits under a thick cascode with its gate on VDD. `stress_dc` powers the whole driver up with the enables of idle low and of tie-up held, lets it settle, and prints the largest VDS, VGS, VGD and VGB of every 1.8 V transistor (461 of them). The phases in between, which last only while an edge runs, are not read. The kit allows 0 to 1.95 V on these devices (SKY130 device documentation, "1.8V NMOS FET"), and the specification's logic supply reaches 1.98 V at ff_cold, so every inverter on VDD is over that limit there by the supply alone.
+
 ## The drawn high-side core
 
 ![hs_core layout](doc/hs_core_layout.png)
 
-`layout/hs_core.py` draws the high-side core with klayout.db alone: the normal-charge, pre-charge, normal-discharge and pre-discharge arrays with their references in the middle and dummies at the ends, the plateau replicas, the fine approach, the triode detector and the three arm level shifters, with guard rings around the AVIN-side devices and every port labelled on metal in the top cell. `make layout` writes `build/layout/hs_core.gds` (not in git), and `make doc/hs_core_layout.png` the picture above. `signoff run signoff/hs_core.toml` (2026-12-20) finds it free of DRC errors in the kit's KLayout deck and in Magic, matched by netgen (194 devices, 32 ports), 122,170 um² in area with 7.29 pF of extracted wiring capacitance. Its planted fault, one normal-charge unit without its drain vias (`tests/faults/layout_open_unit.patch`), is caught by its LVS. Its one row, `core_edge_slow`, runs the whole slow-mode stage on the extracted core (`core_edges`): the edges take 3.38 to 9.18 ns over the corners (tt 4.34 to 7.00 ns) with no faulty period, so it is missed as `edge_slow_rise` and `edge_slow_fall` are.
+`layout/hs_core.py` draws the high-side core with klayout.db alone: the normal-charge, pre-charge, normal-discharge and pre-discharge arrays with their references in the middle and dummies at the ends, the plateau replicas, the fine approach, the triode detector and the three arm level shifters, with guard rings around the AVIN-side devices and every port labelled on metal in the top cell. `make layout` writes `build/layout/hs_core.gds` (not in git), and `make doc/hs_core_layout.png` the picture above. `signoff run signoff/hs_core.toml` (clean-clone CI of commit 75c07ad, 2026-12-21) finds it free of DRC errors in the kit's KLayout deck and in Magic, matched by netgen (197 devices, 32 ports), 122,572 um² in area with 7.37 pF of extracted wiring capacitance. Its planted fault, one normal-charge unit without its drain vias (`tests/faults/layout_open_unit.patch`), is caught by its LVS. Its one row, `core_edge_slow`, runs the whole slow-mode stage on the extracted core (`core_edges`): the edges take 3.38 to 9.18 ns over the corners (tt 4.34 to 7.00 ns) with no faulty period, so it is missed as `edge_slow_rise` and `edge_slow_fall` are.
 
 ## Using it
 
@@ -87,7 +91,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command; r
 | `rtl/` | `edge_sequencer.sv` |
 | `tb/` | ngspice benches, the d_cosim wrapper of the sequencer (`sequencer.spice`, `cosim/`) |
 | `layout/` | `hs_core.py`, the drawn high-side core |
-| `measure/` | `nodewave.py` (edge time, shape, spectrum, shoot-through, power, edge faults) and `powerup.py` |
+| `measure/` | `nodewave.py` (edge time, shape, spectrum, shoot-through, power, edge faults), `powerup.py` and `stress.py` (largest voltages on the 1.8 V transistors) |
 | `signoff/` | sign-off configuration, copies of the locked limits, `pending` |
 | `tests/` | pytest, directed Icarus test of the sequencer (`rtl/`), inputs (`cases/`), planted faults (`faults/`) |
 | `doc/` | design review, failure notes, crossed corners of the block benches, layout picture |
