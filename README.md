@@ -56,7 +56,7 @@ The plot above comes from `make demo` (schematic, tt, 4.0 V, 300 mA, slow mode).
 | Switches in each mismatch sample, 3.0 and 5.0 V, 300 mA (`function_mm`, project row) | 0 | 0 | tt, five samples | met |
 | Switches with the sw_neg trip forced 100 mV up or down (`function_neg_offset_high`, `_low`, project rows) | 0 | 0 | tt, all four | met |
 | Mismatch, five fixed-seed samples at 3.0 and 5.0 V, 300 mA (`*_mm` rows) | as the rows above | slow rise 4.31 to 5.19 ns, slow fall 5.32 to 7.02 ns, fast rise 2.63 to 3.28 ns, fast fall 3.00 to 3.73 ns, shape rise 1.49 to 2.53%, shape fall 2.32 to 3.28%, margin 2.9 to 5.7 dB, shoot-through under 0.02% | tt | edge times and shoot-through met, shape and spectrum missed |
-| Slow edges on the extracted core (`core_edge_slow`, `signoff/hs_core.toml`) | 4.2 to 7.8 ns | 3.38 ns and 9.18 ns (tt 4.34 to 7.00) | ff_cold 3.0 V 200 mA (rise), ss_hot 3.0 V 400 mA (fall) | missed |
+| Slow edges on the extracted core (`core_edge_slow`, `signoff/hs_core.toml`) | 4.2 to 7.8 ns | 3.37 ns and 9.17 ns (tt 4.32 to 6.99) | ff_cold 3.0 V 200 mA (rise), ss_hot 3.0 V 400 mA (fall) | missed |
 | Largest voltage on a 1.8 V transistor, idle low and in tie-up, tt, ss_hot and ss_cold (`thin_oxide_stress`, project row) | at most 1.95 V | 1.80 V, the logic supply | tt, 3.0 and 5.0 V | met |
 | The same at ff_cold (`thin_oxide_stress_ff`, project row) | at most 1.95 V | 1.98 V, the logic supply | ff_cold, 3.0 and 5.0 V | missed, VDD itself is 1.98 V there |
 | Model against transistors (`model_agreement`) | at most 3 dB | not built | | pending |
@@ -70,7 +70,7 @@ No 1.8 V transistor of the driver carries more than the logic supply. Each thin 
 
 ![hs_core layout](doc/hs_core_layout.png)
 
-`layout/hs_core.py` draws the high-side core with klayout.db alone: the normal-charge, pre-charge, normal-discharge and pre-discharge arrays with their references in the middle and dummies at the ends, the plateau replicas, the fine approach, the triode detector and the three arm level shifters, with guard rings around the AVIN-side devices and every port labelled on metal in the top cell. `make layout` writes `build/layout/hs_core.gds` (not in git), and `make doc/hs_core_layout.png` the picture above. `signoff run signoff/hs_core.toml` (clean-clone CI of commit 75c07ad, 2026-12-21) finds it free of DRC errors in the kit's KLayout deck and in Magic, matched by netgen (197 devices, 32 ports), 122,572 um² in area with 7.37 pF of extracted wiring capacitance. Its planted fault, one normal-charge unit without its drain vias (`tests/faults/layout_open_unit.patch`), is caught by its LVS. Its one row, `core_edge_slow`, runs the whole slow-mode stage on the extracted core (`core_edges`): the edges take 3.38 to 9.18 ns over the corners (tt 4.34 to 7.00 ns) with no faulty period, so it is missed as `edge_slow_rise` and `edge_slow_fall` are.
+`layout/hs_core.py` draws the high-side core with klayout.db alone: the normal-charge, pre-charge, normal-discharge and pre-discharge arrays with their references in the middle and dummies at the ends, the plateau replicas, the fine approach, the triode detector and the three arm level shifters, with guard rings around the AVIN-side devices and every port labelled on metal in the top cell. `make layout` writes `build/layout/hs_core.gds` (not in git), and `make doc/hs_core_layout.png` the picture above. `signoff run signoff/hs_core.toml` (clean-clone CI of commit 75c07ad, 2026-12-21) finds it free of DRC errors in the kit's KLayout deck and in Magic, matched by netgen (197 devices, 32 ports), 122,572 um² in area with 7.37 pF of extracted wiring capacitance. Its planted fault, one normal-charge unit without its drain vias (`tests/faults/layout_open_unit.patch`), is caught by its LVS. Its one row, `core_edge_slow`, runs the whole slow-mode stage on the extracted core (`core_edges`): the edges take 3.37 to 9.17 ns over the corners (tt 4.32 to 6.99 ns) with no faulty period, so it is missed as `edge_slow_rise` and `edge_slow_fall` are.
 
 ## Using it
 
@@ -81,7 +81,7 @@ Two commands set everything up on a fresh machine:
 | `make demo` | installs the Python packages, compiles the sequencer, draws the high-side core, simulates the stage at typical in slow and fast mode on the schematic, prints the figures and writes `build/demo_slow.png` and `build/demo_fast.png` (node, gates and gate current by segment) |
 | `make check` | the test command: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-The project needs these tools on the machine: `signoff` (the sign-off command; read `signoff help`), ngspice 45 with d_cosim and Icarus's libvvp, Icarus Verilog, Magic, Netgen and KLayout (for `signoff/hs_core.toml`), Python 3 with numpy, scipy, matplotlib, pytest and the klayout module, and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is what CI accepts until the specification is built. CI runs `.ci/run` in a clean clone with an empty HOME. On 2026-12-20 it took 76 minutes on an 8-core machine (4578 s) while other simulations shared the machine (the run before, on an idle machine, took 49 minutes), and ended `SIGNOFF OPEN` for both configurations: every failing row is on the pending list, and both planted faults were caught. In the run before it, the sign-off runs of `make check` took 33 minutes (`signoff/driver.toml`, 104 runs on the schematic) and 16 minutes (`signoff/hs_core.toml`, 16 stage runs on the extracted core) on an 8-core machine. A slow-mode stage run costs about 120 to 230 s of CPU on the schematic and about 400 s on the extracted core, both with KLU and a 50 ps step. In fast mode at tt, 4.0 V and 300 mA a 10 ps step moved the rise and fall by 0.002 ns and the 400 to 1000 MHz margin by 0.013 dB against 50 ps, for 285 s of CPU against 117 s, so the stage runs use 50 ps.
+The project needs these tools on the machine: `signoff` (the sign-off command; read `signoff help`), ngspice 45 with d_cosim and Icarus's libvvp, Icarus Verilog, Magic, Netgen and KLayout (for `signoff/hs_core.toml`), Python 3 with numpy, scipy, matplotlib, pytest and the klayout module, and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is what CI accepts until the specification is built. CI runs `.ci/run` in a clean clone with an empty HOME. On 2026-12-21 (commit 75c07ad) it took 85 minutes (5115 s) on an 8-core machine, with `make demo` sharing the machine for a few minutes, and ended `SIGNOFF OPEN` for both configurations: every failing row is on the pending list, and all three planted faults were caught. `signoff/driver.toml` took 68 minutes of that (spec 3847 s, faults 222 s), and the rest went to the set-up, pytest and `signoff/hs_core.toml`. A slow-mode stage run costs about 120 to 230 s of CPU on the schematic and about 400 s on the extracted core, both with KLU and a 50 ps step. In fast mode at tt, 4.0 V and 300 mA a 10 ps step moved the rise and fall by 0.002 ns and the 400 to 1000 MHz margin by 0.013 dB against 50 ps, for 285 s of CPU against 117 s, so the stage runs use 50 ps.
 
 ## Repository
 
